@@ -32,8 +32,10 @@ $(VENV)/.installed: requirements.txt
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
+# every configuration in signoff/, whole; a failure in one still lets the others run
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all venv
-	signoff run signoff/despike_lna.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: all test logic signoff
 	@echo "open items (signoff/pending):"
