@@ -17,9 +17,11 @@ vpd pd 0 dc 0
 xbpd pd_lv pd vdd_lv 0 sg13g2_buf_1
 xipd pd_lv_b pd vdd_lv 0 sg13g2_inv_1
 
-* The source resistor runs at 290 K (16.85 C) whatever the corner temperature.
+* The source resistor is noiseless: the post script adds its 290 K noise from the
+* source-to-output gain, whatever the corner temperature. A resistor's own temp
+* parameter would make ngspice 45 give its noise 300.15 K too hot.
 vsrc src 0 dc 0 ac 1
-rsrc src rf_in 50 temp=16.85
+rsrc src rf_in 50 noisy=0
 rload rf_out 0 50
 
 xrf rf_in rf_out vcc 0 pd_lv pd_lv_b mid esense bias_sense det det_lo det_hi lna_rf
@@ -32,25 +34,33 @@ noise v(rf_out) vsrc lin 1 9.5g 9.5g 1
 setplot noise1
 
 * The load resistor is the receiver that follows, so its noise is left out of NF.
-let total = onoise_spectrum^2
-let source = onoise_rsrc^2
-let load = onoise_rload^2
-let nf_db = 10 * log10((total - load) / source)
-print nf_db
+let noise_total = onoise_spectrum^2
+let noise_load = onoise_rload^2
+let noise_gain = (onoise_spectrum / inoise_spectrum)^2
+print noise_total
+print noise_load
+print noise_gain
 
-* largest contributions, percent of the two-port output noise power
-let amp = total - load
-let pct_source = 100 * source / amp
-let pct_lb = 100 * onoise_r.xrf.xlb.rs^2 / amp
-let pct_q1 = 100 * onoise_q.xrf.xcore.xq1.qnpn13g2^2 / amp
-let pct_q1_rbi = 100 * onoise_q.xrf.xcore.xq1.qnpn13g2_rbi^2 / amp
-let pct_q1_ic = 100 * onoise_q.xrf.xcore.xq1.qnpn13g2_ic^2 / amp
-let pct_rb = 100 * onoise_n.xrf.xbias.xr_b.nr1^2 / amp
-let pct_le = 100 * onoise_r.xrf.xle.rs^2 / amp
-let pct_re = 400 * onoise_n.xrf.xcore.xr_e1.nr1^2 / amp
-let pct_rsh = 100 * onoise_n.xrf.xcore.xr_sh.nr1^2 / amp
-let pct_q2 = 100 * (onoise_q.xrf.xcore.xq2.qnpn13g2^2 + onoise_q.xrf.xcore.xq2b.qnpn13g2^2) / amp
-let pct_lc = 100 * onoise_r.xrf.xlc.rs^2 / amp
-print pct_source pct_lb pct_q1 pct_q1_rbi pct_q1_ic pct_rb pct_le pct_re pct_rsh pct_q2 pct_lc
+* largest contributions at the output, V^2/Hz
+let c_lb = onoise_r.xrf.xlb.rs^2
+let c_q1 = onoise_q.xrf.xcore.xq1.qnpn13g2^2
+let c_q1_rbi = onoise_q.xrf.xcore.xq1.qnpn13g2_rbi^2
+let c_q1_ic = onoise_q.xrf.xcore.xq1.qnpn13g2_ic^2
+let c_rb = onoise_n.xrf.xbias.xr_b.nr1^2
+let c_le = onoise_r.xrf.xle.rs^2
+let c_re = onoise_n.xrf.xcore.xr_e1.nr1^2 + onoise_n.xrf.xcore.xr_e2.nr1^2 + onoise_n.xrf.xcore.xr_e3.nr1^2 + onoise_n.xrf.xcore.xr_e4.nr1^2
+let c_rsh = onoise_n.xrf.xcore.xr_sh.nr1^2
+let c_q2 = onoise_q.xrf.xcore.xq2.qnpn13g2^2 + onoise_q.xrf.xcore.xq2b.qnpn13g2^2
+let c_lc = onoise_r.xrf.xlc.rs^2
+print c_lb
+print c_q1
+print c_q1_rbi
+print c_q1_ic
+print c_rb
+print c_le
+print c_re
+print c_rsh
+print c_q2
+print c_lc
 .endc
 .end
