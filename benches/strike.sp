@@ -36,8 +36,15 @@ istrike strike_node 0 dc 0 exp(0 {i_strike} {t_strike} {tau_rise} {t_strike} {ta
 
 xrf rf_in rf_out vcc 0 pd_lv pd_lv_b mid esense bias_sense det det_lo det_hi lna_rf
 
+* Unstruck twin in the same run. It shares every time step with the struck copy,
+* so the difference of the two is the strike alone, free of step error.
+rsrc_twin tone twin_in 50
+rload_twin twin_out 0 50
+xtwin twin_in twin_out vcc 0 pd_lv pd_lv_b twin_mid twin_esense twin_bias_sense twin_det
++ twin_det_lo twin_det_hi lna_rf
+
 .option method=gear reltol=1e-4
-.save v(rf_out) i(vprobe)
+.save v(rf_out) v(twin_out) i(vprobe)
 
 .control
 set num_threads=1
@@ -45,6 +52,6 @@ tran 1p 8n 0 2p
 meas tran q_total integ i(vprobe) from=0 to=8n
 let strike_charge_fc = q_total * 1e15
 print strike_charge_fc
-wrdata strike_out.txt v(rf_out)
+wrdata strike_out.txt v(rf_out) v(twin_out)
 .endc
 .end

@@ -145,3 +145,73 @@ def test_command_line(tmp_path):
                              str(tmp_path / "absent.txt")],
                             capture_output=True, text=True, check=False)
     assert result.returncode != 0
+
+
+def figures(path, capsys, *options):
+    assert envelope.main([path, *options]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+
+
+def steps(*windows):
+    """Amplitude 1 with (start, stop, level) windows."""
+    def amplitude(t):
+        result = np.ones_like(t)
+        for start, stop, level in windows:
+            result[(t >= start) & (t < stop)] = level
+        return result
+    return amplitude
+
+
+@pytest.mark.parametrize("windows", [
+    ((3.0e-9, 3.6e-9, 0.5), (4.0e-9, 4.6e-9, 1.3)),
+    ((3.0e-9, 3.6e-9, 1.3), (4.0e-9, 4.6e-9, 0.5)),
+    ((3.0e-9, 3.6e-9, 1.5), (4.0e-9, 4.6e-9, 0.7)),
+])
+def test_disturbance_is_the_largest_deviation(tmp_path, capsys, windows):
+    path = write(tmp_path / "steps.txt", *tone(steps(*windows)))
+    result = figures(path, capsys)
+    assert result["disturbance_mv"] == pytest.approx(500, rel=0.01)
+    assert result["disturbance_pct"] == pytest.approx(50, rel=0.01)
+    assert "excursion_mv" not in result
+
+
+def twin_pair(struck_amplitude, twin_amplitude, pulse=0.0):
+    """A struck record and its unstruck twin on one time grid, with a DC pulse on the struck one."""
+    time, twin = tone(twin_amplitude)
+    _, struck = tone(struck_amplitude)
+    struck = struck + np.where((time >= STRIKE) & (time < STRIKE + 0.3e-9), pulse, 0.0)
+    return time, struck, twin
+
+
+def test_twin_gives_excursion(tmp_path, capsys):
+    time, struck, twin = twin_pair(steps((3.0e-9, 3.6e-9, 0.5)), lambda t: np.ones_like(t), 0.2)
+    path = write(tmp_path / "twin.txt", time, struck, twin)
+    result = figures(path, capsys, "--twin")
+    # -0.5 sin + 0.2 peaks at 0.7 V inside the pulse
+    assert result["excursion_mv"] == pytest.approx(700, rel=0.01)
+    assert result["disturbance_mv"] == pytest.approx(500, rel=0.02)
+    assert result["recovery_ns"] == pytest.approx(0.6, abs=0.05)
+
+
+def test_twin_cancels_a_drift_of_both(tmp_path, capsys):
+    # Both copies sag by 30 % after the strike time, as an unsettled tone would:
+    # only the twin comparison sees no strike effect.
+    sag = steps((3.0e-9, 8.1e-9, 0.7))
+    time, struck, twin = twin_pair(sag, sag)
+    path = write(tmp_path / "drift.txt", time, struck, twin)
+    assert figures(path, capsys, "--twin")["disturbance_mv"] < 1
+    assert envelope.main([path]) != 0
+
+
+def test_twin_on_another_grid_fails(tmp_path):
+    time, struck, twin = twin_pair(steps((3.0e-9, 3.6e-9, 0.5)), lambda t: np.ones_like(t))
+    columns = np.column_stack([time, struck, time * 1.001, twin])
+    path = tmp_path / "grids.txt"
+    np.savetxt(path, columns, fmt="%.9e")
+    assert envelope.main([str(path), "--twin"]) != 0
+
+
+def test_twin_missing_fails(tmp_path):
+    path = write(tmp_path / "alone.txt", *tone(steps((3.0e-9, 3.6e-9, 0.5))))
+    assert envelope.main([path, "--twin"]) != 0

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Strike recovery time of a tone envelope from an ngspice wrdata file."""
+"""Strike recovery and disturbance of a tone envelope from an ngspice wrdata file."""
 
 import argparse
 import sys
@@ -23,8 +23,8 @@ def _is_number(text):
     return True
 
 
-def load_wrdata(path):
-    """Time and value of the first column pair."""
+def load_wrdata(path, pairs=1):
+    """Time and the values of the first column pairs, which must share one time column."""
     try:
         with open(path) as handle:
             first = handle.readline().split()
@@ -41,17 +41,21 @@ def load_wrdata(path):
         raise EnvelopeError(f"{path} is not a numeric table: {error}")
     if data.size == 0:
         raise EnvelopeError(f"{path} is empty")
-    if data.shape[1] < 2:
-        raise EnvelopeError(f"{path} has {data.shape[1]} column, expected time and value")
-    time, value = data[:, 0], data[:, 1]
-    if not np.all(np.isfinite(data[:, :2])):
+    if data.shape[1] < 2 * pairs:
+        raise EnvelopeError(f"{path} has {data.shape[1]} columns, expected {pairs} time and value pairs")
+    if not np.all(np.isfinite(data[:, :2 * pairs])):
         raise EnvelopeError(f"{path} holds non-finite values")
+    time = data[:, 0]
+    for pair in range(1, pairs):
+        if not np.array_equal(data[:, 2 * pair], time):
+            raise EnvelopeError(f"column pair {pair + 1} of {path} has another time column")
     if np.any(np.diff(time) < 0):
         raise EnvelopeError(f"time in {path} is not monotonic")
 
     # ngspice repeats a time point at breakpoints
     keep = np.concatenate(([True], np.diff(time) > 0))
-    return time[keep], value[keep]
+    values = [data[keep, 2 * pair + 1] for pair in range(pairs)]
+    return (time[keep], *values)
 
 
 def envelope(time, value, frequency):
@@ -75,8 +79,13 @@ def envelope(time, value, frequency):
     return centre, amplitude
 
 
-def recovery_time(time, value, frequency, strike, reference, band, settle):
-    """Time after the strike from which the envelope stays in the band, in seconds."""
+def strike_figures(time, value, frequency, strike, reference, band, settle, twin=None):
+    """Recovery, pre-strike level and disturbance of a struck tone.
+
+    With an unstruck twin of the same run, the envelope is compared with the
+    twin's at each instant; without one, with the struck record's own level
+    before the strike. Returns a dict in seconds and volts.
+    """
     if time.size < 16:
         raise EnvelopeError(f"only {time.size} points in the record")
     period = 1.0 / frequency
@@ -103,8 +112,18 @@ def recovery_time(time, value, frequency, strike, reference, band, settle):
     if level <= 0:
         raise EnvelopeError("no tone before the strike")
 
+    if twin is None:
+        deviation = amplitude - level
+        excursion = None
+    else:
+        _, twin_amplitude = envelope(time, twin, frequency)
+        deviation = amplitude - twin_amplitude
+        struck = time >= strike
+        excursion = np.max(np.abs(value[struck] - twin[struck]))
+
     after = centre >= strike
-    outside = after & (np.abs(amplitude - level) > band * level)
+    disturbance = np.max(np.abs(deviation[after]))
+    outside = after & (np.abs(deviation) > band * level)
     if not np.any(outside):
         last = strike
         recovery = 0.0
@@ -118,7 +137,14 @@ def recovery_time(time, value, frequency, strike, reference, band, settle):
         raise EnvelopeError(
             f"record ends {(time[-1] - last)*1e9:.3g} ns after the last excursion, "
             f"less than {settle*1e9:.3g} ns")
-    return recovery, level
+    return {"recovery": recovery, "level": level, "disturbance": disturbance,
+            "excursion": excursion}
+
+
+def recovery_time(time, value, frequency, strike, reference, band, settle):
+    """Time after the strike from which the envelope stays in the band, in seconds."""
+    figures = strike_figures(time, value, frequency, strike, reference, band, settle)
+    return figures["recovery"], figures["level"]
 
 
 def main(argv=None):
@@ -131,20 +157,30 @@ def main(argv=None):
     parser.add_argument("--band", type=float, default=0.1, help="relative band around the reference")
     parser.add_argument("--settle", type=float, default=2e-9,
                         help="record needed after the last excursion, in s")
+    parser.add_argument("--twin", action="store_true",
+                        help="the second column pair is an unstruck twin of the same run")
     args = parser.parse_args(argv)
 
     try:
         if args.frequency <= 0 or args.reference <= 0 or args.band <= 0 or args.settle <= 0:
             raise EnvelopeError("frequency, reference, band and settle must be positive")
-        time, value = load_wrdata(args.wrdata)
-        recovery, level = recovery_time(time, value, args.frequency, args.strike,
-                                        args.reference, args.band, args.settle)
+        if args.twin:
+            time, value, twin = load_wrdata(args.wrdata, pairs=2)
+        else:
+            (time, value), twin = load_wrdata(args.wrdata), None
+        figures = strike_figures(time, value, args.frequency, args.strike, args.reference,
+                                 args.band, args.settle, twin)
     except EnvelopeError as error:
         print(f"envelope: {error}", file=sys.stderr)
         return 1
 
+    level = figures["level"]
     print(f"prestrike_amplitude = {level:.6g}")
-    print(f"recovery_ns = {recovery * 1e9:.4f}")
+    print(f"disturbance_mv = {figures['disturbance'] * 1e3:.4f}")
+    print(f"disturbance_pct = {100 * figures['disturbance'] / level:.3f}")
+    if figures["excursion"] is not None:
+        print(f"excursion_mv = {figures['excursion'] * 1e3:.4f}")
+    print(f"recovery_ns = {figures['recovery'] * 1e9:.4f}")
     return 0
 
 
