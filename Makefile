@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core lna_bias lna_det lna_cmp lna_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl synth logic venv test signoff check selftest clean strike-compare
+.PHONY: all netlists rtl synth logic venv test signoff check selftest clean strike-compare step-study
 all: netlists rtl synth
 
 # xschem netlists of the leaf cells
@@ -64,3 +64,10 @@ selftest: all venv
 # the inverse-mode strike against a forward-mode copy of the core, outside CI
 strike-compare: all venv
 	sh tools/strike_compare.sh
+
+# one npn13G2 at the cascode's operating point, AC against transient steps, outside CI
+step-study: venv
+	@mkdir -p build/study/step
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/study/step/
+	cd build/study/step && ngspice -b ../../../benches/study/step_convergence.sp > run.log 2>&1
+	PYTHONPATH=tools $(VENV)/bin/python tools/step_study.py build/study/step build/study/step/run.log

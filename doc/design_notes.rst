@@ -205,3 +205,58 @@ current mirror changed. The bench now sets ``rshunt=1e11``, 100 GOhm from every
 node to ground, which lets the point converge at all five corners and adds about
 20 pA per node, far below anything the bench reads. The other benches do not need
 it.
+
+Inverse-mode transient against the time step
+--------------------------------------------
+
+A -40 dBm tone through the core read 12.13 mV at ``rf_out`` with a 2 ps step
+limit and 11.24 mV at 0.1 ps, while S21 predicts 12.26 mV. The bench
+``benches/study/step_convergence.sp`` (``make step-study``, outside CI) puts one
+Nx 10 npn13G2 at the cascode's operating point (base at 1.71 V, 2.5 mA fed into
+its mid-side terminal, 100 ohm load at 1.8 V) and compares AC with transient
+over five step limits, in inverse mode and in forward mode:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step limit
+     - inverse mode (mV)
+     - forward mode (mV)
+   * - AC
+     - 9.864
+     - 9.788
+   * - 2 ps
+     - 9.811
+     - 9.775
+   * - 1 ps
+     - 9.782
+     - 9.785
+   * - 0.5 ps
+     - 9.708
+     - 9.788
+   * - 0.25 ps
+     - 9.559
+     - 9.788
+   * - 0.1 ps
+     - 9.140
+     - 9.788
+
+The forward-mode device converges on the AC figure as the step shrinks, and the
+inverse-mode device moves away from it. In runs by hand on a copy of the kit's
+npn13G2 model kept outside the project, the cause was the epi-layer charge of
+VBIC's quasi-saturation model (``qco`` = 1e-18 C). That charge only matters while
+the internal base-collector junction is forward biased, which is the inverse
+cascode's normal state. With ``qco`` set to zero the inverse-mode transient read
+9.850, 9.860, 9.863, 9.864 and 9.864 mV at the five steps, on the AC figure.
+Self-heating off, ``tr`` set to zero or the trapezoidal method left the
+deviation in place. A charge of 1e-18 C has no physical weight at 9.5 GHz, so
+we take the AC figure as right and the transient as reading low, by an error
+that grows as the step shrinks.
+
+The transient benches therefore keep their step limits, where halving the
+step moves the tone gain by less than 0.1 dB. In the strike bench at tt (2 ps)
+the pre-strike tone read 12.128 mV at 2 ps, 12.132 mV at 1 ps and 12.036 mV at
+0.5 ps, and the peak disturbance 6.58, 6.50 and 6.44 mV. The self-test bench runs
+at the 4.5 ps that the tone sets. The error always has the same sign: a
+transient gain reads up to about 0.1 dB below the S21 of the same circuit (12.13
+against 12.26 mV at 2 ps), so the ``function_gain`` row errs on the safe side.
