@@ -11,9 +11,9 @@
 .param vdd=1.8 vdd_lv=1.2
 
 * The transfer is fixed, untrimmed, at k = R_E with typical sheet and head
-* resistance at 27 C: four 40/1.5 um rppd strips in parallel, 2.874 ohm in a
+* resistance at 27 C: four 17/0.5 um rppd strips in parallel, 2.947 ohm in a
 * kit .op at res_typ.
-.param k_ohm=2.874
+.param k_ohm=2.947
 .csparam k_transfer={k_ohm}
 
 * supplies

@@ -260,3 +260,20 @@ the pre-strike tone read 12.128 mV at 2 ps, 12.132 mV at 1 ps and 12.036 mV at
 at the 4.5 ps that the tone sets. The error always has the same sign: a
 transient gain reads up to about 0.1 dB below the S21 of the same circuit (12.13
 against 12.26 mV at 2 ps), so the ``function_gain`` row errs on the safe side.
+
+Test-pin margin at the corners
+------------------------------
+
+With four 40/1.5 um strips, R_E had 15% head resistance and the test pin tracked
+the core current within 9.4% at ss_hot, too close to the 10% limit. The head
+resistance holds across the res corners but has a TC of -950 ppm/K, so a larger
+head share trades the res-corner error for a temperature error. In ``atest``
+runs on the schematic:
+
+1. 20/0.63 um strips (30% head): 7.9% at ff_hot, 8.1% at ss_cold, 6.6% at
+   ss_hot, 5.9% at ff_cold.
+2. 17/0.5 um strips (35% head, the shortest strip that rule Rppd.e allows):
+   7.9% at ss_cold, 7.7% at ff_hot, 5.8% at ss_hot, with the transfer at
+   2.947 ohm from a kit operating point at tt.
+
+The second is kept. Its worst corner is ss_cold, 2.06% inside the limit.

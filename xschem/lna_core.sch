@@ -70,8 +70,8 @@ C {devices/lab_pin.sym} 1280 -30 0 0 {name=l13 sig_type=std_logic lab=vcas}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l14 sig_type=std_logic lab=vss}
 T {C_vcas 1.35 pF: holds the Q2 base at RF ground up to 30 GHz} 1240 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R_E1
-w=40e-6
-l=1.5e-6
+w=17e-6
+l=0.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -79,10 +79,10 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l15 sig_type=std_logic lab=esense}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {R_E strip 1 of 4: 11.5 ohm each, 2.9 ohm in all, 15 percent head resistance} 1560 50 0 0 0.2 0.2 {}
+T {R_E strip 1 of 4: 17/0.5 um, 2.9 ohm in all, shortest strip for the most head resistance (35 percent), which holds atest over the res corners} 1560 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=R_E2
-w=40e-6
-l=1.5e-6
+w=17e-6
+l=0.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -90,10 +90,10 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l17 sig_type=std_logic lab=esense}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {R_E strip 2 of 4: 11.5 ohm each, 2.9 ohm in all, 15 percent head resistance} -40 310 0 0 0.2 0.2 {}
+T {R_E strip 2 of 4: 17/0.5 um, 2.9 ohm in all, shortest strip for the most head resistance (35 percent), which holds atest over the res corners} -40 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 260 0 0 {name=R_E3
-w=40e-6
-l=1.5e-6
+w=17e-6
+l=0.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -101,10 +101,10 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 320 230 0 0 {name=l19 sig_type=std_logic lab=esense}
 C {devices/lab_pin.sym} 320 290 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {R_E strip 3 of 4: 11.5 ohm each, 2.9 ohm in all, 15 percent head resistance} 280 310 0 0 0.2 0.2 {}
+T {R_E strip 3 of 4: 17/0.5 um, 2.9 ohm in all, shortest strip for the most head resistance (35 percent), which holds atest over the res corners} 280 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 640 260 0 0 {name=R_E4
-w=40e-6
-l=1.5e-6
+w=17e-6
+l=0.5e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -112,7 +112,7 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 640 230 0 0 {name=l21 sig_type=std_logic lab=esense}
 C {devices/lab_pin.sym} 640 290 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {R_E strip 4 of 4: 11.5 ohm each, 2.9 ohm in all, 15 percent head resistance} 600 310 0 0 0.2 0.2 {}
+T {R_E strip 4 of 4: 17/0.5 um, 2.9 ohm in all, shortest strip for the most head resistance (35 percent), which holds atest over the res corners} 600 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 260 0 0 {name=C_out
 model=cap_cmim
 w=30e-6
