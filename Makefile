@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core lna_bias lna_det lna_cmp lna_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl synth logic venv test signoff check selftest clean strike-compare step-study
+.PHONY: all netlists rtl synth logic venv test signoff check selftest clean strike-compare step-study crossings
 all: netlists rtl synth
 
 # xschem netlists of the leaf cells
@@ -71,3 +71,10 @@ step-study: venv
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/study/step/
 	cd build/study/step && ngspice -b ../../../benches/study/step_convergence.sp > run.log 2>&1
 	PYTHONPATH=tools $(VENV)/bin/python tools/step_study.py build/study/step build/study/step/run.log
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold_high ff_hot_low ss_passives_bcs ff_passives_wcs
+crossings: all venv
+	@for bench in sp startup biasloop atest selftest; do for corner in $(CROSSINGS); do \
+	  signoff sim study/crossings.toml $$bench --corner $$corner --samples 0 | grep "^$$bench " || exit 1; \
+	done; done
