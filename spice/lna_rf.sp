@@ -5,16 +5,16 @@
 .include ../build/xschem/lna_det.spice
 
 * coil values, shared with the loop bench
-.param l_base=1.2n l_emitter=150p l_tank=3n
+.param l_base=1.1n l_emitter=150p l_tank=0.9n
 
 .subckt lna_rf rf_in rf_out vcc vss pd_lv pd_lv_b mid esense bias_sense det det_lo det_hi
 
 * coils
 xlb rf_in in lna_coil l={l_base}
 xle emit esense lna_coil l={l_emitter}
-xlc vcc tank lna_coil l={l_tank}
+xlc feed tank lna_coil l={l_tank}
 
-xcore in bias emit esense mid vcas tank rf_out det_rf vss lna_core
+xcore in bias emit esense mid vcas tank rf_out det_rf vss vcc pd_lv feed lna_core
 
 * the PTAT loop is closed here; the loop bench opens it at these two ports
 xbias vcc vss pd_lv pd_lv_b bias vcas idet bias_sense ptat_loop ptat_loop lna_bias

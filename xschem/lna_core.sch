@@ -15,6 +15,9 @@ C {devices/iopin.sym} -300 180 0 0 {name=p7 lab=tank}
 C {devices/iopin.sym} -300 210 0 0 {name=p8 lab=out}
 C {devices/iopin.sym} -300 240 0 0 {name=p9 lab=det_rf}
 C {devices/iopin.sym} -300 270 0 0 {name=p10 lab=vss}
+C {devices/iopin.sym} -300 300 0 0 {name=p11 lab=vcc}
+C {devices/iopin.sym} -300 330 0 0 {name=p12 lab=pd_lv}
+C {devices/iopin.sym} -300 360 0 0 {name=p13 lab=feed}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C_in
 model=cap_cmim
 w=30e-6
@@ -26,13 +29,13 @@ C {devices/lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=bias}
 T {C_in 1.35 pF: DC block, small share of the input reactance} -40 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 320 0 0 0 {name=C_be
 model=cap_cmim
-w=12e-6
-l=12e-6
+w=10e-6
+l=10e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l3 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l4 sig_type=std_logic lab=emit}
-T {C_be about 0.22 pF: adds to Q1 Cpi so Lb comes down to 1.2 nH (noise)} 280 50 0 0 0.2 0.2 {}
+T {C_be 0.15 pF: adds to Q1 Cpi for the noise match with a 1.1 nH Lb and M_pd on in} 280 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 640 0 0 0 {name=Q1
 model=npn13G2
 spiceprefix=X
@@ -115,42 +118,42 @@ C {devices/lab_pin.sym} 640 290 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {R_E strip 4 of 4: 11.5 ohm each, 2.9 ohm in all, 15 percent head resistance} 600 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 960 260 0 0 {name=C_out
 model=cap_cmim
-w=30e-6
-l=30e-6
+w=14e-6
+l=14e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 960 230 0 0 {name=l23 sig_type=std_logic lab=tank}
 C {devices/lab_pin.sym} 960 290 0 0 {name=l24 sig_type=std_logic lab=out}
-T {C_out 1.35 pF: DC block, the 50 ohm load sits on the tank} 920 310 0 0 0.2 0.2 {}
+T {C_out 0.29 pF: upper leg of the output tap and DC block; with C_osh the tank sees about 200 ohm} 920 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 260 0 0 {name=C_tap
 model=cap_cmim
-w=8e-6
-l=8e-6
+w=5e-6
+l=5e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 230 0 0 {name=l25 sig_type=std_logic lab=tank}
 C {devices/lab_pin.sym} 1280 290 0 0 {name=l26 sig_type=std_logic lab=det_rf}
-T {C_tap about 100 fF: detector drive from the tank} 1240 310 0 0 0.2 0.2 {}
+T {C_tap 38 fF: with C_dsh, det_rf gets a fifth of the tank swing, the drive the detector window was set for} 1240 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1600 260 0 0 {name=R_sh
 w=2e-6
-l=1.0e-6
+l=1.2e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1}
-C {devices/lab_pin.sym} 1600 230 0 0 {name=l27 sig_type=std_logic lab=tank}
-C {devices/lab_pin.sym} 1600 290 0 0 {name=l28 sig_type=std_logic lab=tank_damp}
-T {R_sh 165 ohm: with the 50 ohm load, a 38 ohm load line holds the 0 dBm swing inside Q2's V_CE room} 1560 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C_sh
+C {devices/lab_pin.sym} 1600 230 0 0 {name=l27 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 1600 290 0 0 {name=l28 sig_type=std_logic lab=vss}
+T {R_sh 190 ohm: lowers the output Q so the peak stays near 9.5 GHz at every corner; loss below 3 GHz keeps mu above 1} 1560 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=C_osh
 model=cap_cmim
-w=25e-6
-l=25e-6
+w=14e-6
+l=14e-6
 m=1
 spiceprefix=X}
-C {devices/lab_pin.sym} 0 490 0 0 {name=l29 sig_type=std_logic lab=tank_damp}
-C {devices/lab_pin.sym} 0 550 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {C_sh 0.94 pF: keeps R_sh free of DC} -40 570 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 490 0 0 {name=l29 sig_type=std_logic lab=out}
+C {devices/lab_pin.sym} 0 550 0 0 {name=l30 sig_type=std_logic lab=osh}
+T {C_osh 0.29 pF: lower leg of the output tap, steps the 50 ohm load up to the tank} -40 570 0 0 0.2 0.2 {}
 C {devices/capa.sym} 320 520 0 0 {name=C_w1
 m=1
 value=5f}
@@ -162,7 +165,7 @@ m=1
 value=20f}
 C {devices/lab_pin.sym} 640 490 0 0 {name=l33 sig_type=std_logic lab=tank}
 C {devices/lab_pin.sym} 640 550 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {wire load estimate: tank runs to both Q2 instances and C_out} 600 570 0 0 0.2 0.2 {}
+T {wire load estimate: tank runs to both Q2 instances, the clamps and the tap} 600 570 0 0 0.2 0.2 {}
 C {devices/capa.sym} 960 520 0 0 {name=C_w3
 m=1
 value=5f}
@@ -181,3 +184,111 @@ value=5f}
 C {devices/lab_pin.sym} 1600 490 0 0 {name=l39 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1600 550 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {wire load estimate} 1560 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 780 0 0 {name=D_in
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {devices/lab_pin.sym} 20 750 0 0 {name=l45 sig_type=std_logic lab=bias}
+C {devices/lab_pin.sym} -20 780 2 0 {name=l46 sig_type=std_logic lab=emit}
+C {devices/lab_pin.sym} 20 810 0 0 {name=l47 sig_type=std_logic lab=emit}
+C {devices/lab_pin.sym} 20 780 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {D_in Nx 1, base-collector diode: holds Q1's reverse V_EB under 0.8 V when the tone drives the base low} -40 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 320 780 0 0 {name=D_cl1
+model=npn13G2
+spiceprefix=X
+Nx=10}
+C {devices/lab_pin.sym} 340 750 0 0 {name=l49 sig_type=std_logic lab=feed}
+C {devices/lab_pin.sym} 300 780 2 0 {name=l50 sig_type=std_logic lab=tank}
+C {devices/lab_pin.sym} 340 810 0 0 {name=l51 sig_type=std_logic lab=tank}
+C {devices/lab_pin.sym} 340 780 0 0 {name=l52 sig_type=std_logic lab=vss}
+T {D_cl1 Nx 10, base-collector diode: clamps the tank upswing to about 0.95 V above feed} 280 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 640 780 0 0 {name=D_cl2
+model=npn13G2
+spiceprefix=X
+Nx=10}
+C {devices/lab_pin.sym} 660 750 0 0 {name=l53 sig_type=std_logic lab=feed}
+C {devices/lab_pin.sym} 620 780 2 0 {name=l54 sig_type=std_logic lab=tank}
+C {devices/lab_pin.sym} 660 810 0 0 {name=l55 sig_type=std_logic lab=tank}
+C {devices/lab_pin.sym} 660 780 0 0 {name=l56 sig_type=std_logic lab=vss}
+T {D_cl2: second clamp instance, halves the clamp current density} 600 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 780 0 0 {name=R_feed
+w=10e-6
+l=2e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 960 750 0 0 {name=l57 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 960 810 0 0 {name=l58 sig_type=std_logic lab=feed}
+T {R_feed 59 ohm: tank 0.3 V under vcas for V_EB room in Q2; its drop grows with the overdriven current} 920 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 780 0 0 {name=C_feed1
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1600 750 0 0 {name=l59 sig_type=std_logic lab=feed}
+C {devices/lab_pin.sym} 1600 810 0 0 {name=l60 sig_type=std_logic lab=vss}
+T {C_feed1 1.35 pF: RF ground at the supply end of Lc} 1560 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=C_feed2
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 0 1010 0 0 {name=l61 sig_type=std_logic lab=feed}
+C {devices/lab_pin.sym} 0 1070 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {C_feed2 1.35 pF: second half of the feed bypass} -40 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 1040 0 0 {name=M_pd
+l=0.45u
+w=100u
+ng=10
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 340 1010 0 0 {name=l63 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 300 1040 2 0 {name=l64 sig_type=std_logic lab=pd_gate}
+C {devices/lab_pin.sym} 340 1070 0 0 {name=l65 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 340 1040 0 0 {name=l66 sig_type=std_logic lab=vss}
+T {M_pd 100/0.45 um hv: shorts in to vss in power-down, so the tone can not switch Q1 on and swing the tank} 280 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 1040 0 0 {name=C_dsh
+model=cap_cmim
+w=9.4e-6
+l=9.4e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 1010 0 0 {name=l67 sig_type=std_logic lab=det_rf}
+C {devices/lab_pin.sym} 640 1070 0 0 {name=l68 sig_type=std_logic lab=vss}
+T {C_dsh 0.13 pF: lower leg of the detector tap} 600 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 960 1040 0 0 {name=R_osh
+w=4e-6
+l=1e-6
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 960 1010 0 0 {name=l69 sig_type=std_logic lab=osh}
+C {devices/lab_pin.sym} 960 1070 0 0 {name=l70 sig_type=std_logic lab=vss}
+T {R_osh 4 ohm rsil: loss above 20 GHz keeps mu above 1 at 30 GHz} 920 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 1040 0 0 {name=R_pdg
+w=0.5e-6
+l=3.3e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1280 1010 0 0 {name=l71 sig_type=std_logic lab=pd_lv}
+C {devices/lab_pin.sym} 1280 1070 0 0 {name=l72 sig_type=std_logic lab=pd_gate}
+T {R_pdg 2 kohm: keeps the RF that M_pd couples into its gate off the logic buffer} 1240 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1040 0 0 {name=C_pdg
+model=cap_cmim
+w=20e-6
+l=20e-6
+m=1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1010 0 0 {name=l73 sig_type=std_logic lab=pd_gate}
+C {devices/lab_pin.sym} 1600 1070 0 0 {name=l74 sig_type=std_logic lab=vss}
+T {C_pdg 0.6 pF: holds the M_pd gate at RF ground} 1560 1090 0 0 0.2 0.2 {}
