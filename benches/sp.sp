@@ -41,6 +41,23 @@ let f_check = real(frequency[188]) / 1e9
 let s21_db = db(s_2_1[188])
 let s11_band = db(s_1_1[183,193])
 let s11_max_db = vecmax(s11_band)
+let s22_db = db(s_2_2[188])
+
+* centring: 8.5 to 10.5 GHz is index 168 to 208
+let s21_all = db(s_2_1)
+let s21_peak_db = vecmax(s21_all[18,598])
+let below_band = vecmax(s21_all[18,167])
+let above_band = vecmax(s21_all[209,598])
+let s21_out_of_band_max_db = max(below_band, above_band)
+let s21_peak_gap_db = s21_peak_db - s21_db
+let f_peak_ghz = -1
+let index = 18
+while index le 598
+  if s21_all[index] ge s21_peak_db
+    let f_peak_ghz = real(frequency[index]) / 1e9
+  end
+  let index = index + 1
+end
 let k_band = k[18,598]
 let mu_band = mu[18,598]
 let k_min = vecmin(k_band)
@@ -50,6 +67,11 @@ let mu_low = vecmin(mu[0,17])
 print f_check
 print s21_db
 print s11_max_db
+print s22_db
+print s21_peak_db
+print f_peak_ghz
+print s21_out_of_band_max_db
+print s21_peak_gap_db
 print k_min
 print mu_min
 print k_low
