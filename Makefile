@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core lna_bias lna_det lna_cmp lna_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl synth logic venv test signoff check selftest clean
+.PHONY: all netlists rtl synth logic venv test signoff check selftest swing-sweep clean
 all: netlists rtl synth
 
 # xschem netlists of the leaf cells
@@ -60,3 +60,7 @@ logic: rtl
 # the self-test at typical alone, while working
 selftest: all venv
 	signoff sim signoff/despike_lna.toml selftest --corner tt --samples 0
+
+# output swing against input drive at tt, ff_cold and ss_cold, outside CI; writes build/swing/swing_sweep.md
+swing-sweep: netlists venv
+	$(VENV)/bin/python tools/swing_sweep.py --corners tt,ff_cold,ss_cold
