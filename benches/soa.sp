@@ -1,4 +1,4 @@
-* soa: junction and terminal voltages with a 0 dBm tone, awake and in power-down
+* soa: junction and terminal voltages at full drive, awake and in power-down
 .include ../spice/despike_lna.sp
 * Two runs: the sequencer is the synthesised netlist, because a d_cosim instance
 * can not be restarted for a second transient.
@@ -25,8 +25,9 @@ rte te_s test_en 50
 vck ck_s 0 pulse(0 {vdd_lv} 0.2n 100p 100p 4.9n 10n)
 rck ck_s clk 50
 
-* 0 dBm available from a 50 ohm port
-vrf rf_s 0 dc 0 sin(0 0.632 9.5g 0)
+* +2.5 dBm available from a 50 ohm port, 5 dB above the drive at which the output swing
+* stops growing (make swing-sweep)
+vrf rf_s 0 dc 0 sin(0 0.843 9.5g 0)
 rrf rf_s rf_in 50
 rload rf_out 0 50
 ratest atest 0 1meg
