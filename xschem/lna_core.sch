@@ -201,7 +201,7 @@ C {devices/lab_pin.sym} 340 750 0 0 {name=l49 sig_type=std_logic lab=feed}
 C {devices/lab_pin.sym} 300 780 2 0 {name=l50 sig_type=std_logic lab=tank}
 C {devices/lab_pin.sym} 340 810 0 0 {name=l51 sig_type=std_logic lab=tank}
 C {devices/lab_pin.sym} 340 780 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {D_cl1 Nx 10, base-collector diode: clamps the tank upswing to about 0.95 V above feed} 280 830 0 0 0.2 0.2 {}
+T {D_cl1 Nx 10, base-collector diode: clamps the tank upswing to about 1 V above feed} 280 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 640 780 0 0 {name=D_cl2
 model=npn13G2
 spiceprefix=X
