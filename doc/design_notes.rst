@@ -205,3 +205,158 @@ current mirror changed. The bench now sets ``rshunt=1e11``, 100 GOhm from every
 node to ground, which lets the point converge at all five corners and adds about
 20 pA per node, far below anything the bench reads. The other benches do not need
 it.
+
+Output tuned to the band
+------------------------
+
+The 38 ohm load line held the cascode inside its ratings at 0 dBm but left the
+output tank with a Q near 0.2, so S21 peaked at 13.8 dB at 4.7 GHz and was 2 dB
+lower at 9.5 GHz (``sp`` at tt, before this change). The output is now a tank
+tuned to 9.5 GHz with a capacitive tap to the load:
+
+- Lc is 0.9 nH. The tank capacitance is mostly the two Q2 instances, the clamps
+  and the tap.
+- C_out and C_osh (0.29 pF each) divide the tank down to the 50 ohm load, so the
+  tank sees about 200 ohm. C_out is also the DC block.
+- R_sh (190 ohm, now from ``out`` to ``vss``) lowers the output Q so that the
+  peak stays within 0.5 dB of S21 at 9.5 GHz at every corner. Without it the
+  peak moved from 9.05 to 10.0 GHz between ss_hot and ff_cold and the gap reached
+  0.72 dB at ff_cold. It also gives ``out`` its DC path.
+- A 4 ohm rsil in series with C_osh adds loss above 20 GHz. Without it mu fell to
+  1.003 at 30 GHz, where the output is almost lossless.
+- The detector tap became a divider (C_tap 38 fF, C_dsh 0.13 pF), so ``det_rf``
+  keeps the drive that the detector window was set for.
+
+Runs of ``sp`` and ``noise`` on the schematic:
+
+======== ======== ========= ============ ========== ========= ======== ======
+corner   S21 dB   peak gap  peak at GHz  S11 dB     S22 dB    mu min   NF dB
+======== ======== ========= ============ ========== ========= ======== ======
+tt       16.73    0.00      9.50         -14.8      -11.0     1.138    2.03
+ss_cold  15.56    0.29      9.15         -14.9      -18.6     1.114    1.92
+ss_hot   14.84    0.42      9.05         -15.4      -20.3     1.154    2.80
+ff_cold  17.61    0.45      10.00        -11.9      -5.9      1.126    1.39
+ff_hot   17.29    0.33      9.90         -13.0      -6.2      1.161    2.08
+======== ======== ========= ============ ========== ========= ======== ======
+
+The largest S21 outside 8.5 to 10.5 GHz is 14.9 dB at tt and 17.5 dB at ff_cold,
+at the lower band edge. K stays above 15, and the core current is unchanged
+(5.03 mA at tt). IIP3 at tt fell from 0.13 to -4.5 dBm (``iip3``), because the
+tank now swings about five times as far for the same input.
+
+Cascode ratings at full drive with the tuned tank
+-------------------------------------------------
+
+With about 200 ohm on the tank, the saturated core current swings the tank far
+past Q2's ratings, so the swing is now limited by protection rather than by the
+load line. Q2's reverse V_EB is the tank above ``vcas``, which sits only 90 mV
+below ``vcc`` awake and at 0.65 ``vcc`` in power-down. Attempts, each with a tone
+applied from t = 0 at 1.89 V:
+
+1. A base-collector diode (Nx 2, then Nx 10) from the tank to ``vcc``. At +5 dBm
+   at tt the tank still reached ``vcc`` + 1.0 V with Nx 10 (the diode's collector
+   resistance), so Q2 saw 1.37 V of reverse V_EB and 2.1 V of |V_CE|. In
+   power-down at ff_cold the tone switched Q1 on through its own base, and the
+   tank swung to 3.0 V (1.85 V of reverse V_EB on Q2), since nothing loads it.
+   These runs used a short transient of ``lna_rf`` alone.
+2. Three changes on top of the clamps, which now return to ``feed``:
+
+   - R_feed (59 ohm) feeds Lc from ``vcc`` with 2.7 pF of bypass. The tank sits
+     0.3 V below ``vcas``, which gives Q2 that much more V_EB room, and under
+     overdrive the rising average current pulls ``feed`` down further.
+   - M_pd, a 100 um hv NMOS, shorts ``in`` to ``vss`` in power-down, so the tone
+     can no longer switch Q1 on. The tank then moves by about 1 mV at +7.5 dBm.
+   - D_in, a base-collector diode from Q1's base to its emitter, holds Q1's
+     reverse V_EB under 0.8 V.
+
+   In the ``lna_rf`` transient, measured from 1 ns, every core junction held at
+   +5 and +7.5 dBm at all five corners. The largest figures were Q1 |V_CE|
+   1.37 V (ff_hot), Q2 |V_CE| 1.46 V and Q2 reverse V_EB 0.78 V (both ss_hot),
+   all at +7.5 dBm.
+3. ``soa`` on the whole macro at +7.5 dBm showed two more faults. M_pd's
+   gate-drain capacitance put the RF on ``pd_lv``, which reached 2.0 V on the
+   kit buffer's PMOS. The gate now comes through R_pdg (2 kOhm) with C_pdg
+   (0.6 pF) to ``vss``. Q1's |V_CE| then reached 1.68 V at tt and 1.74 V at
+   ff_cold in the first cycle of the tone, while Q1's emitter was kicked to
+   -0.98 V as Q1 turned off a large current pulse (1.31 V after the first ns).
+   A diode-connected npn13G2 from ``vss`` to the emitter (Nx 4, then Nx 10) left
+   1.61 and 1.62 V at +5 dBm at ff_cold (``lna_rf`` transient from t = 0),
+   because its knee is near 0.9 V when cold, so it was removed. Moving D_in to ``vss`` changed nothing, since the
+   base never fell below -0.05 V.
+
+With the Nx 4 emitter diode still in place, ``soa`` at +5 dBm gave 1.53 V (tt)
+and 1.61 V (ff_cold) of |V_CE| on Q1, in the first cycle. The ``soa`` bench therefore runs at +2.5 dBm, which is 5 dB
+above the saturated drive from the swing sweep below. This is the macro's
+absolute maximum input. ``soa`` at +2.5 dBm and 1.89 V, whole macro:
+
+========= ========== ========== =========== ========== =====================
+corner    V_EB rev   \|V_CE\|   V_CB rev    hv MOS     Q1 \|V_CE\| (core)
+========= ========== ========== =========== ========== =====================
+tt        0.674      1.447      1.379       1.934      1.351
+ff_cold   0.672      1.549      1.483       1.928      1.445
+ff_hot    0.679      1.349      1.254       1.928      1.287
+ss_cold   0.671      1.553      1.534       1.938      1.411
+========= ========== ========== =========== ========== =====================
+
+The worst |V_CE| at every corner is now the detector's reference follower
+(Q_ref), which sits near ``vcas`` less its emitter level, as before this change.
+The worst reverse V_EB is Q2 in power-down (0.67 V), set by the DC levels of
+``vcas`` and the tank. ``soa_lv_mos`` still reads 1.359 V at ff_cold and 1.350 V
+at ff_hot on the kit clock gate, as before.
+
+Noise match with the power-down switch
+--------------------------------------
+
+M_pd adds its drain capacitance at ``in``. With C_be at 0.22 pF and Lb at
+1.2 nH, NF rose from 2.13 to 2.65 dB at tt and S11 from -22.0 to -17.4 dB
+(``noise`` and ``sp`` on the ``lna_rf`` netlist, tap and clamps as above). Most
+of that came from the shifted match, since M_pd's own share of the output noise
+was 3.3%. C_be is now 0.15 pF and Lb 1.1 nH, which gives 2.03 dB at tt and
+2.80 dB at ss_hot (both before the 0.15 dB correction of the noise bench).
+
+Swing sweep
+-----------
+
+``make swing-sweep`` drives ``lna_rf`` with a tone from -20 to +15 dBm in
+2.5 dB steps at tt, ff_cold and ss_cold (``benches/swing.sp``, 3.2 ns of tone,
+the fundamental taken over the last 20 periods). The output is taken as
+saturated at the lowest drive from which each of the next two steps grows the
+fundamental at ``rf_out`` by less than 0.1 dB. The run on the schematic gave:
+
+======== ================ ============================== ========================
+corner   saturated drive  output at saturation, peak     growth to +15 dBm
+======== ================ ============================== ========================
+tt       -2.5 dBm         380 mV (1.6 dBm)               +0.36 dB
+ff_cold  -7.5 dBm         364 mV (1.2 dBm)               -0.75 dB
+ss_cold  -5.0 dBm         383 mV (1.7 dBm)               +0.48 dB
+======== ================ ============================== ========================
+
+The output keeps creeping up by less than 0.1 dB a step at tt and ss_cold up to
++15 dBm, as the average core current rises. The ``soa`` bench runs at +2.5 dBm,
+5 dB above the highest saturated drive.
+
+Transient gain and detector drive
+---------------------------------
+
+A short tone bench on ``lna_rf`` (-30 dBm from a 50 ohm port, 50 ohm load, 4 ns,
+0.5 ps step, reltol 1e-4, amplitudes over 2 to 4 ns) gave these figures before and
+after the change:
+
+========= ================== ================== ===========================
+corner    gain before, dB    gain after, dB     ``det_rf`` before, after mV
+========= ================== ================== ===========================
+tt        11.6               16.5               34.06, 34.63 (+1.7%)
+ss_hot    10.2               14.7               29.11, 27.17 (-6.7%)
+ff_cold   12.8               17.4               39.21, 39.87 (+1.7%)
+========= ================== ================== ===========================
+
+With the self-test's own tolerance (reltol 1e-3 and no step limit) the same
+bench reads low, and more so on the tuned tank: at tt the gain reads 13.8 dB and
+``det_rf`` 25.4 mV (10.2 dB and 30.2 mV before the change), at ss_hot 10.9 dB
+and 20.2 mV (8.6 dB and 29.6 mV before). With reltol 1e-4, or with a 0.5 ps step
+limit, the figures return to those of the table, so the loss is in the
+integration and not in the circuit.
+
+The self-test bench itself settles for some 300 ns before it measures, and on the
+tuned core it gave ``pass`` = 1 with a tone gain of 16.39 dB at tt, 14.20 dB at
+ss_hot and 17.61 dB at ff_cold (``selftest`` on the schematic, one run each).
