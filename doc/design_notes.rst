@@ -296,6 +296,7 @@ tt        0.674      1.447      1.379       1.934      1.351
 ff_cold   0.672      1.549      1.483       1.928      1.445
 ff_hot    0.679      1.349      1.254       1.928      1.287
 ss_cold   0.671      1.553      1.534       1.938      1.411
+ss_hot    0.731      1.390      1.315       1.934      1.295
 ========= ========== ========== =========== ========== =====================
 
 The worst |V_CE| at every corner is now the detector's reference follower
