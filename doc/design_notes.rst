@@ -219,11 +219,11 @@ tuned to 9.5 GHz with a capacitive tap to the load:
 - C_out and C_osh (0.29 pF each) divide the tank down to the 50 ohm load, so the
   tank sees about 200 ohm. C_out is also the DC block.
 - R_sh (190 ohm, now from ``out`` to ``vss``) lowers the output Q so that the
-  peak stays within 0.5 dB of S21 at 9.5 GHz at every corner. Without it the
-  peak moved from 9.05 to 10.0 GHz between ss_hot and ff_cold and the gap reached
-  0.72 dB at ff_cold. It also gives ``out`` its DC path.
+  peak stays within 0.5 dB of S21 at 9.5 GHz at every corner. With 490 ohm in
+  its place the peak moved from 9.15 to 10.1 GHz between ss_hot and ff_cold, and
+  the gap reached 0.72 dB at ff_cold. It also gives ``out`` its DC path.
 - A 4 ohm rsil in series with C_osh adds loss above 20 GHz. Without it mu fell to
-  1.003 at 30 GHz, where the output is almost lossless.
+  1.02 at 30 GHz, where the output is almost lossless.
 - The detector tap became a divider (C_tap 38 fF, C_dsh 0.13 pF), so ``det_rf``
   keeps the drive that the detector window was set for.
 
@@ -240,9 +240,9 @@ ff_hot   17.29    0.33      9.90         -13.0      -6.2      1.161    2.08
 ======== ======== ========= ============ ========== ========= ======== ======
 
 The largest S21 outside 8.5 to 10.5 GHz is 14.9 dB at tt and 17.5 dB at ff_cold,
-at the lower band edge. K stays above 15, and the core current is unchanged
+just outside the band. K stays above 15, and the core current is unchanged
 (5.03 mA at tt). IIP3 at tt fell from 0.13 to -4.5 dBm (``iip3``), because the
-tank now swings about five times as far for the same input.
+tank now swings about four times as far for the same input.
 
 Cascode ratings at full drive with the tuned tank
 -------------------------------------------------
@@ -251,10 +251,10 @@ With about 200 ohm on the tank, the saturated core current swings the tank far
 past Q2's ratings, so the swing is now limited by protection rather than by the
 load line. Q2's reverse V_EB is the tank above ``vcas``, which sits only 90 mV
 below ``vcc`` awake and at 0.65 ``vcc`` in power-down. Attempts, each with a tone
-applied from t = 0 at 1.89 V:
+applied from t = 0:
 
 1. A base-collector diode (Nx 2, then Nx 10) from the tank to ``vcc``. At +5 dBm
-   at tt the tank still reached ``vcc`` + 1.0 V with Nx 10 (the diode's collector
+   at tt and 1.8 V the tank still reached ``vcc`` + 1.0 V with Nx 10 (the diode's collector
    resistance), so Q2 saw 1.37 V of reverse V_EB and 2.1 V of |V_CE|. In
    power-down at ff_cold the tone switched Q1 on through its own base, and the
    tank swung to 3.0 V (1.85 V of reverse V_EB on Q2), since nothing loads it.
@@ -269,10 +269,10 @@ applied from t = 0 at 1.89 V:
    - D_in, a base-collector diode from Q1's base to its emitter, holds Q1's
      reverse V_EB under 0.8 V.
 
-   In the ``lna_rf`` transient, measured from 1 ns, every core junction held at
-   +5 and +7.5 dBm at all five corners. The largest figures were Q1 |V_CE|
-   1.37 V (ff_hot), Q2 |V_CE| 1.46 V and Q2 reverse V_EB 0.78 V (both ss_hot),
-   all at +7.5 dBm.
+   In the ``lna_rf`` transient at 1.89 V, measured from 1 ns, every core
+   junction held at +5 and +7.5 dBm at all five corners. The largest figures
+   were Q1 |V_CE| 1.37 V (ff_hot), Q2 |V_CE| 1.46 V and Q2 reverse V_EB 0.78 V
+   (both ss_hot), all at +7.5 dBm.
 3. ``soa`` on the whole macro at +7.5 dBm showed two more faults. M_pd's
    gate-drain capacitance put the RF on ``pd_lv``, which reached 2.0 V on the
    kit buffer's PMOS. The gate now comes through R_pdg (2 kOhm) with C_pdg
@@ -281,13 +281,13 @@ applied from t = 0 at 1.89 V:
    -0.98 V as Q1 turned off a large current pulse (1.31 V after the first ns).
    A diode-connected npn13G2 from ``vss`` to the emitter (Nx 4, then Nx 10) left
    1.61 and 1.62 V at +5 dBm at ff_cold (``lna_rf`` transient from t = 0),
-   because its knee is near 0.9 V when cold, so it was removed. Moving D_in to ``vss`` changed nothing, since the
-   base never fell below -0.05 V.
+   because its knee is near 0.9 V when cold, so it was removed. Moving D_in to
+   ``vss`` changed nothing, since the base never fell below -0.05 V.
 
 With the Nx 4 emitter diode still in place, ``soa`` at +5 dBm gave 1.53 V (tt)
-and 1.61 V (ff_cold) of |V_CE| on Q1, in the first cycle. The ``soa`` bench therefore runs at +2.5 dBm, which is 5 dB
-above the saturated drive from the swing sweep below. This is the macro's
-absolute maximum input. ``soa`` at +2.5 dBm and 1.89 V, whole macro:
+and 1.61 V (ff_cold) of |V_CE| on Q1, in the first cycle. The ``soa`` bench
+therefore runs at +2.5 dBm, which is 5 dB above the saturated drive from the
+swing sweep below. This is the macro's absolute maximum input. ``soa`` at +2.5 dBm and 1.89 V, whole macro:
 
 ========= ========== ========== =========== ========== =====================
 corner    V_EB rev   \|V_CE\|   V_CB rev    hv MOS     Q1 \|V_CE\| (core)
@@ -299,10 +299,11 @@ ss_cold   0.671      1.553      1.534       1.938      1.411
 ss_hot    0.731      1.390      1.315       1.934      1.295
 ========= ========== ========== =========== ========== =====================
 
-The worst |V_CE| at every corner is now the detector's reference follower
-(Q_ref), which sits near ``vcas`` less its emitter level, as before this change.
-The worst reverse V_EB is Q2 in power-down (0.67 V), set by the DC levels of
-``vcas`` and the tank. ``soa_lv_mos`` still reads 1.359 V at ff_cold and 1.350 V
+The detector's followers (Q_rf and Q_ref, collectors on ``vcas``) set the worst
+|V_CE| at tt, ff_cold, ff_hot and ss_cold, as they did before this change, and
+Q2 sets it at ss_hot. Q2 sets the worst reverse V_EB: 0.67 V in power-down at
+every corner, from the DC levels of ``vcas`` and the tank, and 0.73 V awake at
+ss_hot. ``soa_lv_mos`` still reads 1.359 V at ff_cold and 1.350 V
 at ff_hot on the kit clock gate, as before.
 
 Noise match with the power-down switch
