@@ -253,12 +253,13 @@ load line. Q2's reverse V_EB is the tank above ``vcas``, which sits only 90 mV
 below ``vcc`` awake and at 0.65 ``vcc`` in power-down. Attempts, each with a tone
 applied from t = 0:
 
-1. A base-collector diode (Nx 2, then Nx 10) from the tank to ``vcc``. At +5 dBm
-   at tt and 1.8 V the tank still reached ``vcc`` + 1.0 V with Nx 10 (the diode's collector
-   resistance), so Q2 saw 1.37 V of reverse V_EB and 2.1 V of |V_CE|. In
-   power-down at ff_cold the tone switched Q1 on through its own base, and the
-   tank swung to 3.0 V (1.85 V of reverse V_EB on Q2), since nothing loads it.
-   These runs used a short transient of ``lna_rf`` alone.
+1. A base-collector diode (Nx 2, then Nx 10) from the tank to ``vcc``. At
+   +5 dBm at tt and 1.8 V the tank still reached ``vcc`` + 1.0 V with Nx 10
+   (the diode's collector resistance), so Q2 saw 1.37 V of reverse V_EB and
+   2.1 V of |V_CE|. In power-down at ff_cold the tone switched Q1 on through its
+   own base, and the tank swung to 3.0 V (1.85 V of reverse V_EB on Q2), since
+   nothing loads it. These runs used a short transient of ``lna_rf`` alone.
+
 2. Three changes on top of the clamps, which now return to ``feed``:
 
    - R_feed (59 ohm) feeds Lc from ``vcc`` with 2.7 pF of bypass. The tank sits
@@ -287,7 +288,8 @@ applied from t = 0:
 With the Nx 4 emitter diode still in place, ``soa`` at +5 dBm gave 1.53 V (tt)
 and 1.61 V (ff_cold) of |V_CE| on Q1, in the first cycle. The ``soa`` bench
 therefore runs at +2.5 dBm, which is 5 dB above the saturated drive from the
-swing sweep below. This is the macro's absolute maximum input. ``soa`` at +2.5 dBm and 1.89 V, whole macro:
+swing sweep below. This is the macro's absolute maximum input. ``soa`` at
++2.5 dBm and 1.89 V, whole macro:
 
 ========= ========== ========== =========== ========== =====================
 corner    V_EB rev   \|V_CE\|   V_CB rev    hv MOS     Q1 \|V_CE\| (core)
