@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core lna_bias lna_det lna_cmp lna_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl synth logic venv test signoff check selftest clean strike-compare step-study crossings
+.PHONY: all netlists rtl synth logic venv test signoff check selftest clean strike-compare step-study crossings swing-sweep
 all: netlists rtl synth
 
 # xschem netlists of the leaf cells
@@ -78,3 +78,7 @@ crossings: all venv
 	@for bench in sp startup biasloop atest selftest; do for corner in $(CROSSINGS); do \
 	  signoff sim study/crossings.toml $$bench --corner $$corner --samples 0 | grep "^$$bench " || exit 1; \
 	done; done
+
+# output swing against input drive at tt, ff_cold and ss_cold, outside CI; writes build/swing/swing_sweep.md
+swing-sweep: netlists venv
+	$(VENV)/bin/python tools/swing_sweep.py --corners tt,ff_cold,ss_cold

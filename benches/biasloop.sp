@@ -22,8 +22,8 @@ rsrc rf_in 0 50
 rload rf_out 0 50
 xlb rf_in in lna_coil l={l_base}
 xle emit esense lna_coil l={l_emitter}
-xlc vcc tank lna_coil l={l_tank}
-xcore in bias emit esense mid vcas tank rf_out det_rf 0 lna_core
+xlc feed tank lna_coil l={l_tank}
+xcore in bias emit esense mid vcas tank rf_out det_rf 0 vcc pd_lv feed lna_core
 xdet vcc 0 vcas det_rf idet det det_lo det_hi lna_det
 csense bias_sense 0 50f
 
