@@ -170,3 +170,107 @@ is also listed in ``signoff/pending``.
        bench use this order.
      - ``selftest``
      - Fixed: the ``selftest`` bench and the README use this order.
+
+Review of the first whole circuit
+---------------------------------
+
+The first circuit with every block on transistors was read as netlists and run
+again, and the findings D1 to D11 came out of those runs. The status column is
+from the schematic unless it says extracted, and names its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 16 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - The noise bench ran its source resistor at ``temp=16.85``, which ngspice
+       45 takes as 317 K, so NF read 0.11 to 0.20 dB low.
+     - high
+     - The source resistor is noiseless and ``tools/noise_figure.py`` adds its
+       290 K term from the source-to-output gain.
+     - A known-answer test in ``make check`` (a matched 3 dB pad at 27 C reads
+       3.075 dB, and the same pad with a 317 K source fails), row ``nf``
+     - STATUS_D1
+   * - D2
+     - ``sig``, ``lo`` and ``hi`` had not settled when the StrongARM decided, so
+       the flag flipped between a -33.4 and a -30 dBm tone.
+     - high
+     - STATUS_D2_FIX
+     - ``selftest`` prints the margins at each decision; ``selftest_faults``
+       runs the gain-loss sequence
+     - STATUS_D2
+   * - D3
+     - S21 peaked at 4.7 GHz, 2 dB above its value at 9.5 GHz, and S22 was
+       -6 dB.
+     - medium
+     - The tank is tuned to the band with a capacitive tap to the 50 ohm load
+       (Lc 0.9 nH, 0.29 pF and 0.29 pF), and 190 ohm on ``out`` sets its Q.
+     - Project row ``s21_centred`` (peak within 1 dB); ``sp`` prints S22 and the
+       largest out-of-band S21
+     - STATUS_D3
+   * - D4
+     - S21 was 10.36 dB and the self-test gain 9.92 dB at ss_hot before
+       extraction.
+     - high
+     - The tuned tank; at least 1.5 dB of margin on both at the worst corner on
+       the schematic.
+     - Rows ``s21`` and ``function_gain`` at every corner, on the schematic and
+       extracted
+     - STATUS_D4
+   * - D5
+     - 0 dBm was not full swing, and at +5 dBm Q1 reached 2.23 V of |V_CE|.
+     - high
+     - Two clamp diodes hold the tank to about 1 V above a 59 ohm feed, an hv
+       switch grounds Q1's input in power-down, and a diode limits Q1's base.
+       ``make swing-sweep`` finds the drive beyond which the swing stops
+       growing, and ``soa`` runs 5 dB above it.
+     - ``soa`` at +2.5 dBm at every corner; ``make swing-sweep``
+     - STATUS_D5
+   * - D6
+     - The inverse mode cut the strike disturbance by only 12% against a
+       forward-mode copy, and the README claimed more.
+     - medium
+     - A forward-mode variant kept as a patch, and ``make strike-compare``.
+     - ``make strike-compare``, recorded in the README
+     - STATUS_D6
+   * - D7
+     - ``recovery_ns`` read 0.2516 ns whatever the design, set by the
+       demodulation window.
+     - medium
+     - The strike bench runs an unstruck twin in the same run and prints the
+       peak envelope disturbance and the struck-minus-unstruck excursion.
+     - ``strike`` and its tests in ``make check``
+     - STATUS_D7
+   * - D8
+     - The inverse-mode transient moved 0.8 dB with the time step.
+     - medium
+     - The cause was found in a study bench of one device (the kit model's
+       quasi-saturation charge ``qco``). The benches keep steps where halving
+       moves the tone gain by less than 0.1 dB.
+     - ``make step-study`` and the design notes
+     - STATUS_D8
+   * - D9
+     - The leaf schematics are grids of devices joined by net labels.
+     - medium
+     - Each leaf redrawn with wires by signal flow, checked by a netlist diff.
+     - A netlist diff and a PNG of each leaf
+     - STATUS_D9
+   * - D10
+     - CI took 147 CPU-minutes, 130 of them in self-test runs.
+     - high
+     - STATUS_D10_FIX
+     - The README's CPU table, from the whole CI run
+     - STATUS_D10
+   * - D11
+     - The bias loop's phase margin reads 180 degrees, since its loop gain never
+       reaches 0 dB, and the margin that matters is the gain margin.
+     - low
+     - A project row on the largest loop gain.
+     - Row ``bias_loop_gain`` (at most -6 dB) at every corner
+     - STATUS_D11
