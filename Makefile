@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core lna_bias lna_det lna_cmp lna_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl synth logic venv test signoff check selftest clean
+.PHONY: all netlists rtl synth logic venv test signoff check selftest settle detlaw sigmas clean
 all: netlists rtl synth
 
 # xschem netlists of the leaf cells
@@ -60,3 +60,58 @@ logic: rtl
 # the self-test at typical alone, while working
 selftest: all venv
 	signoff sim signoff/despike_lna.toml selftest --corner tt --samples 0
+
+# Short benches outside CI. Each corner is name:process:passives:vdd:vdd_lv:temp.
+CORNERS := tt:tt:typ:1.8:1.2:27 ss_cold:ss:wcs:1.71:1.14:-40 ss_hot:ss:wcs:1.71:1.14:85 \
+	ff_cold:ff:bcs:1.89:1.26:-40 ff_hot:ff:bcs:1.89:1.26:85
+SETTLE_CORNERS := $(filter tt:% ss_cold:% ff_hot:%,$(CORNERS))
+# $(call corner_run,deck,folder,extra sed): the deck at the corner held in $$1 to $$6
+define corner_run
+	mkdir -p $(2); cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(2)/; \
+	sed -e "s/mos_tt/mos_$$2/; s/_typ/_$$3/; s/^.param vdd=1.8 vdd_lv=1.2/.param vdd=$$4 vdd_lv=$$5/" \
+	    -e "s#^.include \.\./#.include $(CURDIR)/#; s/^.option method=gear/.temp $$6\n.option method=gear/" $(3) \
+	    benches/$(1).sp > $(2)/deck.sp; \
+	(cd $(2) && PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>&1) || exit 1;
+endef
+
+# comparator input settling: both channels at tt, ss_cold and ff_hot
+settle: netlists
+	@for corner in $(SETTLE_CORNERS); do \
+	  set -- $$(echo $$corner | tr : ' '); \
+	  for channel in 1 2; do \
+	    $(call corner_run,cmp_settle,build/settle/$$1_$$channel,-e "s/^.param channel=2/.param channel=$$channel/") \
+	    echo "$$1 channel $$channel: $$(grep -E '^(ref_lo_mv|ref_hi_mv|kick_[a-z]*_mv|worst_[a-z]*_mv) = [-0-9.e+]*$$' build/settle/$$1_$$channel/run.log | tr -s ' ' | tr '\n' ' ')"; \
+	  done; \
+	done
+
+# detector levels against tone power, and their settling, at every corner
+detlaw: netlists
+	@for corner in $(CORNERS); do \
+	  set -- $$(echo $$corner | tr : ' '); \
+	  $(call corner_run,det_law,build/detlaw/$$1) \
+	  grep -E '^level' build/detlaw/$$1/run.log | sed "s/^/$$1 /"; \
+	done
+
+# window sigmas from fixed mismatch seeds, outside CI
+SIGMA_SEEDS := 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+CMP_SEEDS := 1 2 3 4 5 6 7 8 9 10
+SIGMA_TEMPS := -40 27 85
+define sample
+	mkdir -p build/sigma/$(1)_$${$(2)}_$${$(3)}; cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sigma/$(1)_$${$(2)}_$${$(3)}/; \
+	sed -e "s/^.option seed=1/.option seed=$${$(3)}/; s/^.temp 27/.temp $${$(2)}/; s#^.include \.\./#.include $(CURDIR)/#" \
+	    benches/$(1).sp > build/sigma/$(1)_$${$(2)}_$${$(3)}/deck.sp; \
+	(cd build/sigma/$(1)_$${$(2)}_$${$(3)} && PDK=ihp-sg13g2 ngspice -b deck.sp > run.log 2>&1) || exit 1;
+endef
+sigmas: netlists
+	@for temp in $(SIGMA_TEMPS); do \
+	  for seed in $(SIGMA_SEEDS); do $(call sample,sigma_det,temp,seed) done; \
+	  for figure in pair_mv quiet_mv taps_mv det_hi_mv; do \
+	    cat build/sigma/sigma_det_$${temp}_*/run.log | awk -v f=$$figure -v t=$$temp \
+	      '$$1 == f { n++; s += $$3; q += $$3*$$3 } END { if (n != $(words $(SIGMA_SEEDS))) exit 1; m = s/n; printf "%s C %s: mean %.3f sigma %.3f (%d seeds)\n", t, f, m, sqrt((q - n*m*m)/(n-1)), n }' || exit 1; \
+	  done; \
+	done
+	@for temp in -40 85; do \
+	  for seed in $(CMP_SEEDS); do $(call sample,cmp_offset,temp,seed) done; \
+	  cat build/sigma/cmp_offset_$${temp}_*/run.log | awk -v t=$$temp \
+	    '$$1 == "offset_mv" { n++; s += $$3; q += $$3*$$3 } END { if (n != $(words $(CMP_SEEDS))) exit 1; m = s/n; printf "%s C offset_mv: mean %.3f sigma %.3f (%d seeds)\n", t, m, sqrt((q - n*m*m)/(n-1)), n }' || exit 1; \
+	done

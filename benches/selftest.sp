@@ -12,11 +12,14 @@
 * The tester's order: test_en rises with clk held low, the tone is applied, and clk
 * starts once the tone is steady. The sequence ends 48 cycles after the first
 * clock edge; from then on the bias channel stays selected and atest is read.
-* The tone stops after the last detector sample, since a 9.5 GHz tone is most of
-* the CPU time. Its second source cancels the first exactly, because it starts
-* 4617 whole periods (486.0 ns) later.
+* A 9.5 GHz tone is most of the CPU time, so this bench applies it only from the
+* end of the bias samples (370 ns) to just after the last detector sample. That is
+* 90 ns, well over ten detector time constants, before the first detector
+* sample. Its second source cancels the first exactly, because it starts 1160
+* whole periods (122.1 ns) later.
 .param tper=10n ncyc=52
-.param t_on=5n t_tone=10n t_tone_off={10n+4617/9.5g} t_clk=30n t_end=545n
+.param t_on=5n t_clk=30n t_end=545n
+.param t_tone={t_clk+34*tper} t_tone_off={t_tone+1160/9.5g}
 .csparam lv={vdd_lv}
 
 * supplies
@@ -49,7 +52,8 @@ xdut rf_in rf_out vcc vdd_lv 0 pd test_en clk atest pass despike_lna
 * 47.7 mV RMS at rf_out over 50 ns at tt, on the core before its load line was
 * changed), which errs on the safe side of the gain row.
 .option method=gear reltol=1e-3
-.save v(pass) v(rf_out) v(atest) v(xdut.esense)
+.save v(pass) v(rf_out) v(atest) v(xdut.esense) v(xdut.sig) v(xdut.lo) v(xdut.hi) v(xdut.gclk_cmp)
++ v(xdut.det) v(xdut.det_lo) v(xdut.det_hi) v(xdut.cmp_lo) v(xdut.cmp_hi) v(xdut.sel_bias) v(xdut.sel_det)
 .tran 100p {t_end}
 
 .control
@@ -57,7 +61,7 @@ set num_threads=1
 run
 meas tran pass_start find v(pass) at=25n
 meas tran pass_end find v(pass) at=540n
-meas tran out_rms rms v(rf_out) from=280n to=480n
+meas tran out_rms rms v(rf_out) from=400n to=480n
 meas tran atest_v avg v(atest) from=520n to=540n
 meas tran esense_v avg v(xdut.esense) from=520n to=540n
 let pass = (pass_end gt lv/2) * (pass_start lt lv/2)
@@ -66,5 +70,31 @@ let atest_mv = atest_v*1000
 let esense_mv = esense_v*1000
 let atest_error_pct = 100*(atest_v/esense_v - 1)
 print pass pass_start pass_end gain_db atest_mv esense_mv atest_error_pct
+
+* window margins at the decision instants
+* Step k is decided at the rising edge k+3 of the gated clock: edges 31 to 34 for
+* the bias samples and 44 to 47 for the detector samples.
+let half = lv/2
+let below_lo = v(xdut.sig) - v(xdut.lo)
+let below_hi = v(xdut.hi) - v(xdut.sig)
+let bias_margin_mv = 1e3
+let det_margin_mv = 1e3
+foreach sample 1 2 3 4 5 6 7 8
+  let edge = $sample + 30 + 9*($sample gt 4)
+  meas tran t_decision when v(xdut.gclk_cmp)=$&half rise=$&edge
+  meas tran at_lo find below_lo at=$&t_decision
+  meas tran at_hi find below_hi at=$&t_decision
+  let margin_lo_$sample = at_lo*1e3
+  let margin_hi_$sample = at_hi*1e3
+  let least = min(at_lo, at_hi)*1e3
+  if $sample le 4
+    let bias_margin_mv = min(bias_margin_mv, least)
+  else
+    let det_margin_mv = min(det_margin_mv, least)
+  end
+end
+print margin_lo_1 margin_lo_2 margin_lo_3 margin_lo_4 margin_lo_5 margin_lo_6 margin_lo_7 margin_lo_8
+print margin_hi_1 margin_hi_2 margin_hi_3 margin_hi_4 margin_hi_5 margin_hi_6 margin_hi_7 margin_hi_8
+print bias_margin_mv det_margin_mv
 .endc
 .end
