@@ -1,4 +1,4 @@
-* selftest_faults: the self-test must fail a dead amplifier and a bias out of its window
+* selftest_faults: the self-test must fail a dead amplifier, a bias out of its window and a gain loss
 .include ../spice/despike_lna.sp
 .include ../spice/seq_rtl.sp
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
@@ -9,14 +9,18 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vdd=1.8 vdd_lv=1.2
 
-* Two sequences, each started by test_en. The first has no tone, as with a dead
+* Three sequences, each started by test_en. The first has no tone, as with a dead
 * amplifier. The second has the replica pushed out of its bias window and the tone
-* applied only around the detector samples, so the bias check alone can fail it.
-* Both must leave pass low.
-.param tper=10n ncyc=52
+* applied around the detector samples, so the bias check alone can fail it. The
+* third is a healthy part with the tone lowered by the rejection step, which stands
+* for a gain loss of that size. Every one must leave pass low. The tone windows
+* are those of the selftest bench.
+.param tper=10n ncyc=52 loss_db=6
 .param t_on1=5n t_clk1=20n t_off1=545n
-.param t_on2=555n t_clk2=570n t_end=1080n
-.param t_tone={t_clk2+310n} t_tone_off={t_clk2+310n+1615/9.5g}
+.param t_on2=555n t_clk2=570n t_off2=1095n
+.param t_on3=1105n t_clk3=1120n t_end=1640n
+.param t_tone2={t_clk2+34*tper} t_tone3={t_clk3+34*tper} t_span={1160/9.5g}
+.param amp_healthy=20m amp_loss={20m*10**(-loss_db/20)}
 .csparam lv={vdd_lv}
 
 * supplies
@@ -27,15 +31,20 @@ vlv vdd_lv 0 {vdd_lv}
 vpd pd_s 0 {vdd_lv}
 rpd pd_s pd 50
 vte te_s 0 pwl(0 0 {t_on1} 0 {t_on1+100p} {vdd_lv} {t_off1} {vdd_lv} {t_off1+100p} 0
-+ {t_on2} 0 {t_on2+100p} {vdd_lv})
++ {t_on2} 0 {t_on2+100p} {vdd_lv} {t_off2} {vdd_lv} {t_off2+100p} 0
++ {t_on3} 0 {t_on3+100p} {vdd_lv})
 rte te_s test_en 50
-vck1 ck_s ck_m pulse(0 {vdd_lv} {t_clk1} 100p 100p {tper/2-100p} {tper} {ncyc})
-vck2 ck_m 0 pulse(0 {vdd_lv} {t_clk2} 100p 100p {tper/2-100p} {tper} {ncyc})
+vck1 ck_s ck_m1 pulse(0 {vdd_lv} {t_clk1} 100p 100p {tper/2-100p} {tper} {ncyc})
+vck2 ck_m1 ck_m2 pulse(0 {vdd_lv} {t_clk2} 100p 100p {tper/2-100p} {tper} {ncyc})
+vck3 ck_m2 0 pulse(0 {vdd_lv} {t_clk3} 100p 100p {tper/2-100p} {tper} {ncyc})
 rck ck_s clk 50
 
-* -30 dBm for 1615 whole periods (170 ns) around the second detector samples
-vrf rf_s rf_m dc 0 sin(0 20m 9.5g {t_tone})
-vrf_off rf_m 0 dc 0 sin(0 -20m 9.5g {t_tone_off})
+* -30 dBm in the second sequence, lowered by loss_db in the third, each for 1160
+* whole periods and stopped by a source that cancels it
+vrf2 rf_s rf_m1 dc 0 sin(0 {amp_healthy} 9.5g {t_tone2})
+vrf2_off rf_m1 rf_m2 dc 0 sin(0 {-amp_healthy} 9.5g {t_tone2+t_span})
+vrf3 rf_m2 rf_m3 dc 0 sin(0 {amp_loss} 9.5g {t_tone3})
+vrf3_off rf_m3 0 dc 0 sin(0 {-amp_loss} 9.5g {t_tone3+t_span})
 rrf rf_s rf_in 50
 rload rf_out 0 50
 
@@ -44,29 +53,40 @@ ratest atest 0 1meg
 catest atest 0 5p
 cpass pass 0 5f
 
-* Bench fault for the second sequence: 20 uA into the loaded bias replica lifts it
+* Bench fault for the second sequence only: 20 uA into the loaded bias replica lifts it
 * about 0.17 V, which puts the mux's bias signal some 50% above its nominal level
 * and well past the window's upper edge, 25% above it.
-ifault 0 xdut.bias_sense pwl(0 0 {t_off1} 0 {t_off1+1n} 20u)
+ifault 0 xdut.bias_sense pwl(0 0 {t_off1} 0 {t_off1+1n} 20u {t_off2} 20u {t_off2+1n} 0)
 
 xdut rf_in rf_out vcc vdd_lv 0 pd test_en clk atest pass despike_lna
 
 * reltol=1e-3 as in the selftest bench
 .option method=gear reltol=1e-3
-.save v(pass) v(xdut.sig) v(xdut.lo) v(xdut.hi)
+.save v(pass) v(xdut.sig) v(xdut.lo) v(xdut.hi) v(xdut.gclk_cmp)
 .tran 100p {t_end}
 
 .control
 set num_threads=1
 run
 meas tran pass_dead find v(pass) at=535n
-meas tran pass_bias find v(pass) at=1075n
-* detector channel of the second sequence, averaged over whole clock cycles, since
-* the comparators kick these nodes at every edge
-meas tran det_sig avg v(xdut.sig) from=960n to=1030n
-meas tran det_lo avg v(xdut.lo) from=960n to=1030n
-meas tran det_hi avg v(xdut.hi) from=960n to=1030n
+meas tran pass_bias find v(pass) at=1085n
+meas tran pass_loss find v(pass) at=1635n
 let rejected = (pass_dead lt lv/2) * (pass_bias lt lv/2)
-print rejected pass_dead pass_bias det_sig det_lo det_hi
+let rejected_gain_loss = pass_loss lt lv/2
+print rejected rejected_gain_loss pass_dead pass_bias pass_loss
+
+* detector margins of the third sequence at its decision instants (rising edges
+* 44 to 47 of its own 52)
+let half = lv/2
+let below_lo = v(xdut.sig) - v(xdut.lo)
+let below_hi = v(xdut.hi) - v(xdut.sig)
+let loss_margin_mv = 1e3
+foreach edge 148 149 150 151
+  meas tran t_decision when v(xdut.gclk_cmp)=$&half rise=$edge
+  meas tran at_lo find below_lo at=$&t_decision
+  meas tran at_hi find below_hi at=$&t_decision
+  let loss_margin_mv = min(loss_margin_mv, min(at_lo, at_hi)*1e3)
+end
+print loss_margin_mv
 .endc
 .end
