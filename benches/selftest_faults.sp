@@ -10,17 +10,17 @@
 .param vdd=1.8 vdd_lv=1.2
 
 * Three sequences, each started by test_en. The first has no tone, as with a dead
-* amplifier. The second has the replica pushed out of its bias window and the tone
-* applied around the detector samples, so the bias check alone can fail it. The
-* third is a healthy part with the tone lowered by the rejection step, which stands
-* for a gain loss of that size. Every one must leave pass low. The tone windows
-* are those of the selftest bench.
+* amplifier. The second has the replica pushed out of its bias window, and both
+* comparators' decisions at its bias samples are read, so the bias check itself
+* is seen to fail. The third is a healthy part with the tone lowered by the
+* rejection step, which stands for a gain loss of that size. Every one must leave
+* pass low. The tone window is that of the selftest bench.
 .param tper=10n ncyc=52 loss_db=6
 .param t_on1=5n t_clk1=20n t_off1=545n
 .param t_on2=555n t_clk2=570n t_off2=1095n
 .param t_on3=1105n t_clk3=1120n t_end=1640n
-.param t_tone2={t_clk2+34*tper} t_tone3={t_clk3+34*tper} t_span={1160/9.5g}
-.param amp_healthy=20m amp_loss={20m*10**(-loss_db/20)}
+.param t_tone3={t_clk3+34*tper} t_span={1160/9.5g}
+.param amp_loss={20m*10**(-loss_db/20)}
 .csparam lv={vdd_lv}
 
 * supplies
@@ -39,12 +39,10 @@ vck2 ck_m1 ck_m2 pulse(0 {vdd_lv} {t_clk2} 100p 100p {tper/2-100p} {tper} {ncyc}
 vck3 ck_m2 0 pulse(0 {vdd_lv} {t_clk3} 100p 100p {tper/2-100p} {tper} {ncyc})
 rck ck_s clk 50
 
-* -30 dBm in the second sequence, lowered by loss_db in the third, each for 1160
-* whole periods and stopped by a source that cancels it
-vrf2 rf_s rf_m1 dc 0 sin(0 {amp_healthy} 9.5g {t_tone2})
-vrf2_off rf_m1 rf_m2 dc 0 sin(0 {-amp_healthy} 9.5g {t_tone2+t_span})
-vrf3 rf_m2 rf_m3 dc 0 sin(0 {amp_loss} 9.5g {t_tone3})
-vrf3_off rf_m3 0 dc 0 sin(0 {-amp_loss} 9.5g {t_tone3+t_span})
+* -30 dBm lowered by loss_db in the third sequence, for 1160 whole periods and
+* stopped by a source that cancels it
+vrf3 rf_s rf_m dc 0 sin(0 {amp_loss} 9.5g {t_tone3})
+vrf3_off rf_m 0 dc 0 sin(0 {-amp_loss} 9.5g {t_tone3+t_span})
 rrf rf_s rf_in 50
 rload rf_out 0 50
 
@@ -62,7 +60,7 @@ xdut rf_in rf_out vcc vdd_lv 0 pd test_en clk atest pass despike_lna
 
 * reltol=1e-3 as in the selftest bench
 .option method=gear reltol=1e-3
-.save v(pass) v(xdut.sig) v(xdut.lo) v(xdut.hi) v(xdut.gclk_cmp)
+.save v(pass) v(xdut.sig) v(xdut.lo) v(xdut.hi) v(xdut.gclk_cmp) v(xdut.cmp_lo) v(xdut.cmp_hi)
 .tran 100p {t_end}
 
 .control
@@ -71,13 +69,26 @@ run
 meas tran pass_dead find v(pass) at=535n
 meas tran pass_bias find v(pass) at=1085n
 meas tran pass_loss find v(pass) at=1635n
-let rejected = (pass_dead lt lv/2) * (pass_bias lt lv/2)
-let rejected_gain_loss = pass_loss lt lv/2
-print rejected rejected_gain_loss pass_dead pass_bias pass_loss
+let half = lv/2
+
+* bias decisions of the second sequence (rising edges 31 to 34 of its own 52),
+* read from the comparator outputs 4 ns after each edge
+let bias_low = 0
+foreach edge 83 84 85 86
+  meas tran t_decision when v(xdut.gclk_cmp)=$&half rise=$edge
+  let t_read = t_decision + 4e-9
+  meas tran lo_out find v(xdut.cmp_lo) at=$&t_read
+  meas tran hi_out find v(xdut.cmp_hi) at=$&t_read
+  let bias_low = bias_low + (lo_out lt half) + (hi_out lt half)
+end
+let bias_flagged = bias_low gt 0
+
+let rejected = (pass_dead lt half) * (pass_bias lt half) * bias_flagged
+let rejected_gain_loss = pass_loss lt half
+print rejected rejected_gain_loss pass_dead pass_bias pass_loss bias_flagged
 
 * detector margins of the third sequence at its decision instants (rising edges
 * 44 to 47 of its own 52)
-let half = lv/2
 let below_lo = v(xdut.sig) - v(xdut.lo)
 let below_hi = v(xdut.hi) - v(xdut.sig)
 let loss_margin_mv = 1e3

@@ -237,7 +237,7 @@ C {lab_pin.sym} 860 1510 0 1 {name=l233 sig_type=std_logic lab=inp_s}
 C {lab_pin.sym} 820 1540 0 0 {name=l234 sig_type=std_logic lab=trk}
 C {lab_pin.sym} 860 1570 0 1 {name=l235 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 860 1540 0 1 {name=l236 sig_type=std_logic lab=vss}
-T {sampling switch, 2 um for 0.45 V inputs at 1.14 V} 800 1585 0 0 0.15 0.15 {}
+T {sampling switch: small, so its channel charge moves sig by about 1 mV} 800 1585 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1160 1540 0 0 {name=MSB l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 1510 0 1 {name=l237 sig_type=std_logic lab=inn_s}
 C {lab_pin.sym} 1140 1540 0 0 {name=l238 sig_type=std_logic lab=trk}
@@ -274,3 +274,6 @@ C {lab_pin.sym} 1460 1760 0 0 {name=l302 sig_type=std_logic lab=clkb_sa}
 C {lab_pin.sym} 1500 1790 0 1 {name=l303 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1500 1760 0 1 {name=l304 sig_type=std_logic lab=vss}
 T {tail to ground in reset, so the hold nodes return to their samples} 1440 1805 0 0 0.15 0.15 {}
+T {as MEP} 1120 1365 0 0 0.15 0.15 {}
+T {as MNP1} 1760 1365 0 0 0.15 0.15 {}
+T {as MNN1} 480 1585 0 0 0.15 0.15 {}
