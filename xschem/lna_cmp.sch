@@ -33,13 +33,13 @@ C {lab_pin.sym} 1180 -30 0 1 {name=l13 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1140 0 0 0 {name=l14 sig_type=std_logic lab=inp_s}
 C {lab_pin.sym} 1180 30 0 1 {name=l15 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 1180 0 0 1 {name=l16 sig_type=std_logic lab=vdd_lv}
-T {20 um2: 0.49 mV Vt sigma each} 1120 45 0 0 0.15 0.15 {}
+T {20 um2: 1.8 mV offset sigma with the latch (cmp_offset)} 1120 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 0 0 0 {name=M2 l=2.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 1 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1460 0 0 0 {name=l18 sig_type=std_logic lab=inn_s}
 C {lab_pin.sym} 1500 30 0 1 {name=l19 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 1500 0 0 1 {name=l20 sig_type=std_logic lab=vdd_lv}
-T {20 um2: 0.49 mV Vt sigma each} 1440 45 0 0 0.15 0.15 {}
+T {20 um2: 1.8 mV offset sigma with the latch (cmp_offset)} 1440 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l21 sig_type=std_logic lab=pa}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 sig_type=std_logic lab=xb}
