@@ -205,3 +205,203 @@ current mirror changed. The bench now sets ``rshunt=1e11``, 100 GOhm from every
 node to ground, which lets the point converge at all five corners and adds about
 20 pA per node, far below anything the bench reads. The other benches do not need
 it.
+
+Comparator kickback on unsettled inputs
+---------------------------------------
+
+The StrongARM pairs kicked ``sig``, ``lo`` and ``hi`` at every clock edge, and
+through about 15 kOhm and 0.3 to 0.6 pF those nodes had a time constant near
+9 ns against a 5 ns half period, so each comparator decided on inputs that had
+not settled. Each ``lna_cmp`` now samples its two inputs onto 150 fF hold
+capacitors through 0.6/0.13 um NMOS switches. A NOR of ``clk`` and a delayed
+clock opens the switches straight from the clock edge, and the StrongARM runs
+two inverters later (``clkb_sa``, through a long-channel inverter), so its
+kickback lands on the hold nodes only. The NOR pulls up through weak PMOS, so
+the switches close about 1 ns into the reset. A reset NMOS on the tail takes it
+to ground with the other internal nodes, which puts the StrongARM back in the
+state it was sampled in, so the hold nodes return to their samples before the
+switches close.
+
+The ``cmp_settle`` testbench (``make settle``, outside CI) runs ``lna_rf``, the
+mux and both comparators with one channel selected and no tone, starts the
+clock at 150 ns and compares each node with its clock-free value. Figures are
+the largest over both channels (schematic):
+
+=============================================  ==========  ==========  ==========
+figure                                          tt          ss_cold     ff_hot
+=============================================  ==========  ==========  ==========
+kick on ``sig``, ``lo``, ``hi`` (mV peak)       1.1 to 1.3  0.9 to 1.7  1.3 to 1.8
+deviation a quarter period after an edge (mV)   0.85        0.69        1.00
+error of ``sig - lo``, ``hi - sig`` at the      0.36        0.30        0.42
+decision (mV)
+=============================================  ==========  ==========  ==========
+
+The comparator before this change gave 86, 72 and 48 mV of kick, 63 mV a quarter
+period after an edge and 42 mV of error at the decision (detector channel, tt).
+
+Attempts on the way, each in ``cmp_settle`` at tt on the detector channel:
+
+1. Switches and hold capacitors alone. The tail discharged through the input
+   pair in weak inversion during the reset, so the hold nodes were still 0.1 V
+   above their samples when the switches closed, and ``sig`` jumped by 50 mV at
+   every falling edge. The kick was still 30 mV peak.
+2. The tail reset added, with 2 um switches. The kick fell to 3.4 to 4.1 mV and
+   the decision error to 1.4 mV, set by the switches' own channel charge.
+3. 0.6 um switches, as built.
+
+``selftest`` at tt now reads the detector's lower margin as 27.65 mV at every
+decision, against 11.6 mV with the old comparator (same bench, tone from the
+start). The comparators and logic draw 0.0631 mW (``power`` at tt, 0.0665 mW
+before), and the power-down current is 5.737 uA (``pdcurrent`` at ff_hot).
+
+Self-test tone window
+---------------------
+
+A run of ``selftest`` cost 6 to 8.7 CPU-minutes, almost all of it in the
+9.5 GHz tone. The bench now applies the tone only from 370 ns, the end of the
+last bias sample's cycle, to 492.1 ns, just after the last detector decision
+(1160 whole periods, stopped by a second source that cancels it). The tester
+still raises ``test_en`` before the tone and the tone before the clock, and
+only the bench takes this shortcut.
+
+We measured the detector's settling with the ``det_law`` testbench
+(``make detlaw``), which starts the -30 dBm tone on ``lna_rf`` alone and reads
+``det`` against its final value. The slowest corner is ss_cold, with 29.9%,
+8.1% and 2.4% of the step left 5, 10 and 15 ns after the tone starts, a time
+constant of about 4.1 ns (3.6 ns at tt). The first detector decision comes
+90 ns after the tone starts, about 22 time constants at ss_cold. What is left
+then is a slow bias drift of the detector under drive, below 0.3% of the shift
+at tt.
+
+One run with the tone from 10 ns, as the tester applies it, was made outside CI
+on the same schematic (``selftest`` at tt, the bench's tone parameters
+changed by hand):
+
+==============================  ===================  ===================
+figure                          tone from 370 ns     tone from 10 ns
+==============================  ===================  ===================
+``pass``                        1                    1
+``gain_db``                     11.362               11.361
+``det_margin_mv``               27.65                27.60
+``bias_margin_mv``              42.93                43.02
+least ``margin_hi`` (bias)      47.91                47.75
+CPU time                        149 s                462 s
+==============================  ===================  ===================
+
+The ``selftest`` runs at the five corners took 147 to 151 CPU-seconds each.
+
+Detector window against mismatch
+--------------------------------
+
+The self-test's detector window is meant to meet two five-sigma rules at -40 and
+85 C: each edge must clear the zero-signal level by five sigmas of the combined
+detector and comparator mismatch, and the healthy minimum must clear the lower
+edge by five more. We measured the sigmas on the schematic with short runs over
+fixed seeds at the typical process (``make sigmas``): an operating point of
+``lna_rf`` with no tone for 20 seeds at each temperature (``sigma_det``), and the
+offset of one comparator from a slow ramp, 0.1 mV per cycle, for 10 seeds
+(``cmp_offset``). Without mismatch the comparator's offset is 0.19 mV. All sigmas
+are in mV at the comparator inputs, except the pair, which is taken before the
+taps.
+
+=========================================================  =========  =========
+sigma (mV)                                                  -40 C      85 C
+=========================================================  =========  =========
+follower pair, RF emitter against ``det_hi``                3.35       5.25
+taps alone                                                  0.30       0.46
+``det - det_lo`` with no tone (pair and taps)               2.32       3.59
+comparator offset (mean -1.76 and -2.18 mV)                 1.78       1.95
+combined, detector and comparator                           2.92       4.09
+five sigmas                                                 14.6       20.4
+=========================================================  =========  =========
+
+The lower edge sits 5.3 mV (ss_cold) and 5.7 mV (ff_cold) above the zero-signal
+level at -40 C, and 7.9 mV (ss_hot) and 8.6 mV (ff_hot) at 85 C (``det_law``,
+no tone). That is 1.8 to 2.1 sigmas, against five. The comparator's mean
+offset of about -2 mV moves the effective lower edge a further 2 mV towards the
+zero-signal level. The healthy minimum clears the lower edge by 22.0 mV at
+ss_cold (7.5 sigmas) and 39.7 mV at ff_cold, but by only 13.5 mV at ss_hot
+(3.3 sigmas) and 34.4 mV at ff_hot (``selftest`` decision margins). So the first
+rule is missed at both temperatures and the second at 85 C.
+
+The edges are fractions of ``det_hi``, which is a PTAT current in rppd, so they
+rise with temperature while the detector's response falls. With the same -30 dBm
+tone, the flag flips about 3.8 dB below it at ss_hot, but at ff_cold a tone
+9 dB lower still clears the lower edge by 5.2 mV (``det_law``). Most of that
+spread comes from the edges' temperature law and from the core's own gain
+spread (8.6 to 11.5 dB in the same runs).
+
+Attempts, each in ``det_law`` at tt with the -30 dBm tone (27.9 mV of shift on
+``det`` before) and ``sigma_det`` at 27 C (3.0 mV before):
+
+1. Four separate instances for each follower and for the diode, with the
+   preamplifier's emitter resistor shortened to keep its current. The pair's
+   sigma fell to 1.26 mV, but the shift fell to 14.2 mV, because the RF
+   follower at a quarter of the current per device rectifies less at 9.5 GHz.
+   A 16 um coupling capacitor brought it back only to 15.7 mV.
+2. One instance each, with the preamplifier load raised from 1.13 to 1.8 kOhm:
+   34.5 mV. With 2.4 kOhm and a 12 um coupling capacitor: 39.2 mV. The
+   collector node limits the gain at 9.5 GHz.
+
+Neither was taken. Meeting both rules at 85 C needs about twice the present
+shift at ss_hot with one instance per follower, or the four-instance pair with
+its shift restored and a comparator of half the present offset sigma, and edges
+that follow the detector's own temperature law. This stays open.
+
+Rejection step of the detector window
+-------------------------------------
+
+We chose a rejection step of 6 dB: a part whose gain has fallen by 6 dB must
+fail the self-test at every corner and seed. A window that meets the two
+five-sigma rules at the worst corner puts its lower edge at half the healthy
+shift there, which is 3 dB of tone on the square law, and the core's gain
+spreads by about 3 dB over the corners (9.9 to 12.6 dB in ``selftest``), so
+6 dB is the smallest step that such a window can reject at every corner. The
+``selftest_faults`` bench has a third sequence, a healthy part with the -30 dBm
+tone lowered by 6 dB, and prints ``rejected_gain_loss`` and the least detector
+margin of that sequence (``loss_margin_mv``, negative when the part is
+rejected). Its rows are ``selftest_rejects_gain_loss`` at every corner and
+``selftest_rejects_gain_loss_mismatch`` over five seeds.
+
+The present window does not reach this. The part with 6 dB less gain is
+rejected only at ss_hot:
+
+=========  ==========================  ====================  ======================
+corner     healthy margin at -30 dBm   ``loss_margin_mv``    ``rejected_gain_loss``
+=========  ==========================  ====================  ======================
+tt         27.65                       6.69                  0
+ss_cold    22.03                       5.95                  0
+ss_hot     13.47                       -0.85                 1
+ff_cold    39.67                       16.93                 0
+ff_hot     34.39                       8.30                  0
+=========  ==========================  ====================  ======================
+
+Margins are in mV at the decision instants (``selftest`` and ``selftest_faults``
+on the schematic). Over five seeds at tt the part with 6 dB less gain passed
+every time, with ``loss_margin_mv`` from 3.27 to 7.90. Both rows are listed
+misses. The healthy sequence passes at every corner and at the five seeds
+(detector margins 20.8 to 31.4 mV, gains 10.86 to 11.68 dB), and the dead
+amplifier and the bias fault are rejected at every corner and seed.
+
+The bias fault of the second sequence is now shown by the comparators' own
+decisions at its four bias samples (``bias_flagged``), in place of a tone that
+let the detector check pass, which saves about 1.7 CPU-minutes a run. A run of
+``selftest_faults`` takes about 4 CPU-minutes (242 s at tt).
+
+Clock-gate overshoot, two more attempts
+---------------------------------------
+
+The ``soa`` bench still reads 1.3585 V at ff_cold with the sampled comparators
+(``lna_cmp`` is not clocked there, since ``test_en`` stays low). Two other
+gates were tried by editing the clock gate in a copy of the ff_cold ``soa``
+deck and reading it with ``tools/soa.py``:
+
+1. The kit's ``sg13g2_slgcp_1`` with its scan enable tied low: 1.3513 V, across
+   ``xp4`` in the gate's own latch.
+2. The kit latch ``sg13g2_dllrq_1``, transparent while ``clk`` is low, and
+   ``sg13g2_and2_1``: 1.3843 V, across ``xp7`` in the latch.
+
+Both keep a clocked-inverter latch whose storage node is lifted by the clock
+edge, so neither was taken, and ``sg13g2_lgcp_1`` stays. The row remains unmet
+at 1.3585 V (ff_cold). The scan gate's 1.3513 V is the best of the three gates,
+and it is still over 1.32 V.
