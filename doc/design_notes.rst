@@ -288,7 +288,11 @@ least ``margin_hi`` (bias)      47.91                47.75
 CPU time                        149 s                462 s
 ==============================  ===================  ===================
 
-The ``selftest`` runs at the five corners took 147 to 151 CPU-seconds each.
+The ``selftest`` runs took 147 to 157 CPU-seconds at the five corners and 144 to
+153 CPU-seconds at the five seeds. A 500 ps step limit in place of 100 ps left
+``selftest`` at 147 CPU-seconds with the same figures, and stopped
+``selftest_faults`` at 1.13 us with "timestep too small" on the cascode, so both
+benches keep 100 ps.
 
 Detector window against mismatch
 --------------------------------
@@ -386,7 +390,8 @@ amplifier and the bias fault are rejected at every corner and seed.
 The bias fault of the second sequence is now shown by the comparators' own
 decisions at its four bias samples (``bias_flagged``), in place of a tone that
 let the detector check pass, which saves about 1.7 CPU-minutes a run. A run of
-``selftest_faults`` takes about 4 CPU-minutes (242 s at tt).
+``selftest_faults`` takes 238 to 252 CPU-seconds at the five corners and 234 to
+238 CPU-seconds at the five seeds.
 
 Clock-gate overshoot, two more attempts
 ---------------------------------------
