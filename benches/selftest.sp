@@ -14,9 +14,9 @@
 * clock edge; from then on the bias channel stays selected and atest is read.
 * A 9.5 GHz tone is most of the CPU time, so this bench applies it only from the
 * end of the bias samples (370 ns) to just after the last detector sample. That is
-* 90 ns, well over ten detector time constants, before the first detector
-* sample. Its second source cancels the first exactly, because it starts 1160
-* whole periods (122.1 ns) later.
+* 90 ns before the first detector sample, about 22 detector time constants at the
+* slowest corner (4.1 ns at ss_cold). Its second source cancels the first
+* exactly, because it starts 1160 whole periods (122.1 ns) later.
 .param tper=10n ncyc=52
 .param t_on=5n t_clk=30n t_end=545n
 .param t_tone={t_clk+34*tper} t_tone_off={t_tone+1160/9.5g}
@@ -53,7 +53,6 @@ xdut rf_in rf_out vcc vdd_lv 0 pd test_en clk atest pass despike_lna
 * changed), which errs on the safe side of the gain row.
 .option method=gear reltol=1e-3
 .save v(pass) v(rf_out) v(atest) v(xdut.esense) v(xdut.sig) v(xdut.lo) v(xdut.hi) v(xdut.gclk_cmp)
-+ v(xdut.det) v(xdut.det_lo) v(xdut.det_hi) v(xdut.cmp_lo) v(xdut.cmp_hi) v(xdut.sel_bias) v(xdut.sel_det)
 .tran 100p {t_end}
 
 .control
