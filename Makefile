@@ -7,8 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core lna_bias lna_det lna_cmp lna_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl synth logic venv test signoff check selftest clean
-all: netlists rtl synth
+.PHONY: all netlists layout picture rtl synth logic venv test signoff check selftest clean
+all: netlists rtl synth layout
 
 # xschem netlists of the leaf cells
 netlists: $(NETLISTS)
@@ -17,6 +17,23 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem -N $*.spice $<
 	@test -s $@
+
+# drawn blocks: Magic writes the GDS, then the resistor implant layers it omits are added
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := lna_bias
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/resistor_layers.py
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/$*_raw.gds $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl $*_raw.gds > $*.log 2>&1 < /dev/null
+	@test -s build/layout/$*_raw.gds || { tail -5 build/layout/$*.log; exit 1; }
+	klayout -b -r layout/resistor_layers.py -rd source=build/layout/$*_raw.gds -rd target=$@
+
+picture: doc/lna_bias_layout.png
+doc/lna_bias_layout.png: build/layout/lna_bias.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd source=$< -rd target=$@ -rd width=700 -rd height=1200
 
 clean:
 	rm -rf build

@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 0 290 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 260 0 0 {name=M_a
 l=1u
 w=20u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -104,11 +104,11 @@ C {devices/lab_pin.sym} 340 290 0 0 {name=l27 sig_type=std_logic lab=loop_out}
 C {devices/lab_pin.sym} 300 260 2 0 {name=l28 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 340 230 0 0 {name=l29 sig_type=std_logic lab=rail}
 C {devices/lab_pin.sym} 340 260 0 0 {name=l30 sig_type=std_logic lab=rail}
-T {PTAT mirror: wide, long hv pmos for matching and headroom} 280 310 0 0 0.2 0.2 {}
+T {PTAT mirror: wide, long hv pmos for matching and headroom, two fingers each, drawn A B B A} 280 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 640 260 0 0 {name=M_b
 l=1u
 w=20u
-ng=1
+ng=2
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
@@ -486,33 +486,3 @@ C {devices/lab_pin.sym} 1580 1560 2 0 {name=l146 sig_type=std_logic lab=pd_hv_b}
 C {devices/lab_pin.sym} 1620 1590 0 0 {name=l147 sig_type=std_logic lab=det_c}
 C {devices/lab_pin.sym} 1620 1560 0 0 {name=l148 sig_type=std_logic lab=vss}
 T {cascode and power-down switch for the idet sink} 1560 1610 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 1820 0 0 {name=C_w1
-m=1
-value=5f}
-C {devices/lab_pin.sym} 0 1790 0 0 {name=l149 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 0 1850 0 0 {name=l150 sig_type=std_logic lab=vss}
-T {wire load estimate} -40 1870 0 0 0.2 0.2 {}
-C {devices/capa.sym} 320 1820 0 0 {name=C_w2
-m=1
-value=5f}
-C {devices/lab_pin.sym} 320 1790 0 0 {name=l151 sig_type=std_logic lab=loop_out}
-C {devices/lab_pin.sym} 320 1850 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {wire load estimate} 280 1870 0 0 0.2 0.2 {}
-C {devices/capa.sym} 640 1820 0 0 {name=C_w3
-m=1
-value=2f}
-C {devices/lab_pin.sym} 640 1790 0 0 {name=l153 sig_type=std_logic lab=start}
-C {devices/lab_pin.sym} 640 1850 0 0 {name=l154 sig_type=std_logic lab=vss}
-T {wire load estimate} 600 1870 0 0 0.2 0.2 {}
-C {devices/capa.sym} 960 1820 0 0 {name=C_w4
-m=1
-value=5f}
-C {devices/lab_pin.sym} 960 1790 0 0 {name=l155 sig_type=std_logic lab=ref}
-C {devices/lab_pin.sym} 960 1850 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {wire load estimate} 920 1870 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1280 1820 0 0 {name=C_w5
-m=1
-value=5f}
-C {devices/lab_pin.sym} 1280 1790 0 0 {name=l157 sig_type=std_logic lab=vcas}
-C {devices/lab_pin.sym} 1280 1850 0 0 {name=l158 sig_type=std_logic lab=vss}
-T {wire load estimate} 1240 1870 0 0 0.2 0.2 {}
