@@ -205,3 +205,74 @@ current mirror changed. The bench now sets ``rshunt=1e11``, 100 GOhm from every
 node to ground, which lets the point converge at all five corners and adds about
 20 pA per node, far below anything the bench reads. The other benches do not need
 it.
+
+Drawn bias: layout and its first failures
+-----------------------------------------
+
+``layout/lna_bias.tcl`` places the kit's devices in Magic and draws every wire
+(``make layout``). The PTAT pair is a common centroid, with Q_a in the middle of
+a 3 by 3 array of Q_b. The Q_b emitters meet on a Metal4 ring through the outer
+eight, and Q_a's emitter leaves on Metal5 over that ring. M_a and M_b are two
+10 um fingers each, drawn A B B A between two shorted dummies, and the other
+mirror outputs follow in the same row. M_sense, M_kick, M_pull and M_startoff sit
+apart at the right end of their rows. Every row has a channel of Metal3 tracks
+above and below, each terminal drops to its net's track on Metal2, and the tracks
+meet Metal4 trunks in a bus at the left, where the ports are labelled. The long
+resistors are strips in series (R_m 4 x 24 um, R_rep 2 x 28.7 um, R_hold1
+5 x 28.4 um, R_hold2 11 x 24 um), which LVS merges.
+
+These are the failures met on the way, with their fixes:
+
+- Magic writes rppd and rhigh without EXTBlock (111/0), and rhigh without nSD
+  (7/0). ``layout/resistor_layers.py`` copies each resistor cell's pSD onto those
+  layers, which is the shape Magic's own output rules give them.
+- With ``botc 0`` (no lower gate contact) every hv MOS failed pSD.i, pSD.i1,
+  pSD.j and pSD.j1 (58 PMOS fingers, 11 NMOS). The devices now keep both gate
+  contacts.
+- The kit's gate vias (``viagate``) left Metal2 0.10 um from the source and drain
+  strips (M2.b, 48 places), and a Metal1 pad on the gate contact came 0.07 um
+  from the guard ring (M1.b, 76 places). Gate contacts are now Metal1 only, the
+  source and drain vias cover half the finger, and the gate cut fills the
+  contact bar's height with no pad round it.
+- The ring tie, a cut where the source drop crosses the guard ring, first sat on
+  the ring's centre and came within 0.05 um of the lower gate contact. It now sits
+  on the ring's outer half.
+- M_pull (0.3/20 um) has contacts whose Metal1 is under the 0.09 um² minimum
+  (M1.d). It has no guard ring, so its drain and source Metal1 is widened outwards.
+- A channel with 11 tracks had room for 9, and its lowest tracks ran through the
+  channel of the row below, which shorted most ports together. Each row's
+  position now follows from the track counts of its channels.
+- C_rail's vss line on Metal5 crossed its own rail line. The vss line now runs
+  below the rail line, and neither crosses a plate.
+- ``load`` of a cell that a previous run had saved brought back that run's
+  instances, so every NMOS was drawn twice. The script no longer saves a .mag.
+
+The first clean run (``signoff run signoff/lna_bias.toml``) gave DRC clean and
+LVS matched with 44 devices and 10 ports, an area of 28,496 um² and 847 fF of
+extracted wiring capacitance (``lna_bias.wiring_fF``), in place of the 22 fF of
+wire-load estimates that were removed from the schematic.
+
+Start-up, extracted and schematic
+---------------------------------
+
+The ``startup`` bench on ``signoff/lna_bias.toml`` (``settle_ns``, limit
+200 ns):
+
+====== ========= =========
+corner extracted schematic
+====== ========= =========
+tt     73.4      87.5
+ss_cold 92.6     108.9
+ss_hot 87.2      105.4
+ff_cold 60.2     72.8
+ff_hot 61.6      72.9
+====== ========= =========
+
+The schematic column is the schematic without wire loads. The extracted bias
+settles faster although it carries more capacitance. The extracted MOS come with
+``pre_layout=0`` and their drawn junction areas, while the schematic ones use
+the model's pre-layout defaults, and that accounts for the difference. The final
+core current agrees within 0.2% (5.002 mA extracted and 4.995 mA schematic at
+tt). In the ``sp`` bench of ``signoff/despike_lna.toml`` at tt, the extracted
+bias moves s21 from 11.76 to 11.59 dB, s11 from -19.9 to -22.5 dB, and k_min from
+11.5 to 7.0, and leaves mu_min at 1.14.

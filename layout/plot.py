@@ -1,4 +1,4 @@
-# Generates the layout picture doc/lna_bias_layout.png from the extracted block's GDS
+# Generates doc/lna_bias_layout.png, the picture of the drawn lna_bias, from its GDS
 import pya
 
 view = pya.LayoutView()
