@@ -258,20 +258,21 @@ Start-up, extracted and schematic
 The ``startup`` bench on ``signoff/lna_bias.toml`` (``settle_ns``, limit
 200 ns):
 
-====== ========= =========
-corner extracted schematic
-====== ========= =========
-tt     73.4      87.5
-ss_cold 92.6     108.9
-ss_hot 87.2      105.4
-ff_cold 60.2     72.8
-ff_hot 61.6      72.9
-====== ========= =========
+======= ========= =========
+corner  extracted schematic
+======= ========= =========
+tt      73.4      87.5
+ss_cold 92.6      108.9
+ss_hot  87.2      105.4
+ff_cold 60.2      72.8
+ff_hot  61.6      72.9
+======= ========= =========
 
 The schematic column is the schematic without wire loads. The extracted bias
 settles faster although it carries more capacitance. The extracted MOS come with
 ``pre_layout=0`` and their drawn junction areas, while the schematic ones use
-the model's pre-layout defaults, and that accounts for the difference. The final
+the model's pre-layout defaults, which is the likely cause. We have not
+simulated the two apart. The final
 core current agrees within 0.2% (5.002 mA extracted and 4.995 mA schematic at
 tt). In the ``sp`` bench of ``signoff/despike_lna.toml`` at tt, the extracted
 bias moves s21 from 11.76 to 11.59 dB, s11 from -19.9 to -22.5 dB, and k_min from
