@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core lna_bias lna_det lna_cmp lna_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout picture rtl synth logic venv test signoff check selftest clean
+.PHONY: all netlists layout layout_core picture rtl synth logic venv test signoff check selftest clean
 all: netlists rtl synth layout
 
 # xschem netlists of the leaf cells
@@ -30,6 +30,13 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resistor_layers.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl $*_raw.gds > $*.log 2>&1 < /dev/null
 	@test -s build/layout/$*_raw.gds || { tail -5 build/layout/$*.log; exit 1; }
 	klayout -b -r layout/resistor_layers.py -rd source=build/layout/$*_raw.gds -rd target=$@
+
+# lna_core is drawn in part and is in no configuration yet
+layout_core: build/layout/lna_core.gds
+build/layout/lna_core.gds: build/layout/npn13G2_nx10.gds
+build/layout/npn13G2_nx10.gds: layout/npn_pcell.py
+	@mkdir -p build/layout
+	klayout -b -r layout/npn_pcell.py -rd nx=10 -rd name=npn13G2_nx10 -rd target=$@
 
 picture: doc/lna_bias_layout.png
 doc/lna_bias_layout.png: build/layout/lna_bias.gds layout/plot.py
