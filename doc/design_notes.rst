@@ -277,3 +277,24 @@ core current agrees within 0.2% (5.002 mA extracted and 4.995 mA schematic at
 tt). In the ``sp`` bench of ``signoff/despike_lna.toml`` at tt, the extracted
 bias moves s21 from 11.76 to 11.59 dB, s11 from -19.9 to -22.5 dB, and k_min from
 11.5 to 7.0, and leaves mu_min at 1.14.
+
+Core layout, first part
+-----------------------
+
+``layout/lna_core.tcl`` (``make layout_core``) places Q2, Q1 and Q2b in one row,
+each an Nx 10 npn13G2 written from the kit's KLayout PCell by
+``layout/npn_pcell.py``. One Metal1 bar runs along the three collector bars as
+``mid``. The four R_E strips form a 2 by 2 block under Q1, symmetric about its
+emitter axis, with ``esense`` taken on that axis on the bar between the inner
+heads. C_vcas sits left of Q2 and reaches the base bars through a via stack.
+Q2b's base joins Q2's on Metal3 under the row. The output network, the input
+capacitors and the tank are not drawn yet, and the block is in no
+configuration. The part drawn is DRC clean, and Magic finds the three npn13G2,
+the four rppd strips and C_vcas on the intended nets.
+
+Two traps came up. The base bars cannot take a via inside the cell, because the
+emitters' Metal2 covers the cell 0.2 um above them, so they leave the cell
+sideways on Metal1. A label in the top cell binds only to paint of that cell, so
+the ``emit`` and ``bias`` labels sit on small patches of metal drawn over the
+device's own. The block also needs a substrate tap of its own, without which the
+npn and resistor substrates were left floating.

@@ -7,6 +7,9 @@ gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 source [file join [file dirname [info script]] draw.tcl]
 
 # Devices
+# MOS keep both gate contacts, since pSD.i and pSD.j fail without the lower one.
+# Gate contacts get no via and source and drain vias cover half the finger, so
+# that our gate drop on Metal2 clears the strips.
 
 proc pmos {w l {fingers 1}} {
     return [magic::gencell_makecell sg13g2::sg13_hv_pmos w $w l $l nf $fingers \
