@@ -16,33 +16,47 @@ one flag.
 ## Block diagram
 
 ```
- rf_in ── Lb ── lna_core ── rf_out
+ rf_in ── Lb ── lna_core ── rf_out (capacitive tap from the tank)
                   │  Q1 forward, Q2 inverse-mode cascode (mid ↔ tank)
-          Le ── esense ── R_E ── vss          Lc ── vcc
-                  │                            │
+          Le ── esense ── R_E ── vss          Lc ── feed ── R_feed ── vcc
+                  │                   tank clamps to feed, M_pd on in
                lna_bias (PTAT loop, mirror, vcas, idet, bias_sense, pd switches)
                   │
                lna_det (preamplifier and followers on the tank tap: det, det_lo, det_hi)
                   │
  atest ──── lna_mux (hv transmission gates, divider, bias window ladder)
                   │ sig, lo, hi
-               lna_cmp × 2 (cmp_lo: sig > lo, cmp_hi: hi > sig)
+               lna_cmp × 2 (sampled inputs; cmp_lo: sig > lo, cmp_hi: hi > sig)
                   │
  clk ── clock gate (test_en) ── selftest_seq ── pass
- pd, test_en ── kit buffers ── pd_core ── lna_bias
+ pd, test_en ── kit buffers ── pd_core ── lna_bias, lna_core
 ```
 
 The leaf cells `lna_core`, `lna_bias`, `lna_det`, `lna_cmp` and `lna_mux` are
 xschem schematics in `xschem/`. The coil model, `lna_rf` and the top level
 `despike_lna` are SPICE subcircuits in `spice/`, and the sequencer is
 `rtl/selftest_seq.sv`. The three coils are lumped models (series L and R, Q of 12
-at 9.5 GHz) outside the core.
+at 9.5 GHz) outside the core. `lna_core` and `lna_bias` are drawn in Magic by the
+Tcl scripts in `layout/` (`make layout`), and every bench simulates them
+extracted (capacitance only).
+
+The output tank (Lc 0.9 nH) is tuned to 9.5 GHz and drives the 50 ohm load through
+a capacitive tap, so S21 peaks in the band. The cascode is kept inside its
+junction ratings by protection rather than by the load line. Two base-collector
+diodes clamp the tank to about 1 V above `feed`, which sits behind a 59 ohm feed
+resistor, an hv switch grounds Q1's input in power-down, and a diode limits Q1's
+base swing.
+
+Each comparator samples its inputs onto 150 fF hold capacitors and opens the
+sampling switches at the clock edge, before the StrongARM regenerates. Its
+kickback then reaches only the hold capacitors, and `sig`, `lo` and `hi` stay
+settled to within 1 mV at every decision.
 
 ## Pins
 
 | pin | direction | level | function |
 |---|---|---|---|
-| `rf_in` | input | RF | from a 50 ohm port, DC-blocked inside |
+| `rf_in` | input | RF | from a 50 ohm port, DC-blocked inside; at most +2.5 dBm (absolute maximum) |
 | `rf_out` | output | RF | into a 50 ohm load, DC-blocked inside |
 | `vcc` | supply | 1.71 to 1.89 V | RF path, bias, detector, mux |
 | `vdd_lv` | supply | 1.14 to 1.26 V | comparators and logic |
@@ -50,7 +64,7 @@ at 9.5 GHz) outside the core.
 | `pd` | input | vdd_lv logic | power-down, active high |
 | `test_en` | input | vdd_lv logic | self-test enable; low resets the sequencer and gates its clock |
 | `clk` | input | vdd_lv logic | 100 MHz comparator and sequencer clock from the tester |
-| `atest` | output | 0 to 30 mV | the R_E drop, 2.874 mV/mA, while the bias channel is selected |
+| `atest` | output | 0 to 30 mV | the R_E drop, 2.947 mV/mA, while the bias channel is selected |
 | `pass` | output | vdd_lv logic | self-test result, valid once the sequence is done |
 
 ## Results
@@ -121,19 +135,33 @@ through a two-flop synchroniser on the gated clock.
 
 The project needs these tools on the PATH: `signoff` (the sign-off command),
 `xschem`, `ngspice` with its XSPICE and d_cosim libraries, `iverilog`, `yosys`
-with `read_slang`, GNU make and Python 3 with venv. The kit is read from
-`$PDK_ROOT/ihp-sg13g2`. Two commands do all the set-up on a fresh machine:
+with `read_slang`, `magic`, `klayout`, GNU make and Python 3 with venv. The kit is
+read from `$PDK_ROOT/ihp-sg13g2`. Two commands do all the set-up on a fresh
+machine:
 
 ```
 .ci/run selftest    # build everything and run the self-test at typical
 .ci/run             # build everything and pass the tests (make check)
 ```
 
-`make check` is the test command. It netlists the schematics, compiles and
-synthesises the sequencer, runs the Python tests and the Icarus testbenches, runs
-`signoff run signoff/despike_lna.toml` and prints the open items in
+`make check` is the test command. It netlists the schematics, draws the two
+layouts, compiles and synthesises the sequencer, runs the Python tests and the
+Icarus testbenches, runs `signoff run` whole on every configuration in `signoff/`
+(`despike_lna`, `lna_core` and `lna_bias`), and prints the open items in
 `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. While
 items stay in `signoff/pending`, the best that run can give is SIGNOFF OPEN.
+
+These targets run outside CI, and their results are recorded in the design notes
+or here:
+
+| target | what it runs |
+|---|---|
+| `make swing-sweep` | output swing against input drive at tt, ff_cold and ss_cold, and the drive at which it saturates |
+| `make strike-compare` | the strike bench on the inverse-mode core and on a forward-mode copy made by `variants/forward_mode.patch` (`CORNER=` picks the corner) |
+| `make step-study` | one npn13G2 at the cascode's operating point, AC against transient at five step limits |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges |
+| `make settle`, `make detlaw`, `make sigmas` | comparator input settling, the detector's level against tone power, and the window's mismatch sigmas |
+| `make picture` | the layout pictures in `doc/` |
 
 ## CPU time
 
