@@ -27,9 +27,8 @@ is also listed in ``signoff/pending``.
      - R_E is 2 to 4 ohm and unbypassed. It adds only its resistance at the input,
        which the match absorbs.
      - ``sp`` from 0.1 to 30 GHz, rows ``stability_k`` and ``stability_mu``
-     - Met on the schematic at all five corners: K at least 8.3 and mu at least
-       1.12 from 1 to 30 GHz, worst at ff_cold. Open after extraction, since the
-       core is not drawn yet.
+     - Met on the schematic at all five corners: K at least 15.7 and mu at least
+       1.114 from 1 to 30 GHz. EXTRACTED_R1
    * - R2
      - A test pin read with k fixed at 27 C misses 10% at ss_hot and ff_cold,
        because an rppd body follows the res corner.
@@ -39,8 +38,8 @@ is also listed in ``signoff/pending``.
        sensed at its own top node below Le.
      - ``atest`` at every corner and with 30 seeds, rows ``atest_tracking`` and
        ``atest_tracking_mismatch``
-     - Met on the schematic: 9.4% at ss_hot, 0.65% at most over 30 seeds at tt. R_E
-       has only 15% head resistance so far, so the margin at ss_hot is small.
+     - Met on the schematic: 7.9% at ss_cold, the worst corner, and 1.05% at most
+       over 30 seeds at tt, with four 17/0.5 um strips (35% head resistance).
    * - R3
      - In power-down with the tester's clock running, about ten reset flops draw
        22 to 35 uA against 10 uA. A sequencer in d_cosim draws nothing, so the
@@ -76,14 +75,14 @@ is also listed in ``signoff/pending``.
        collector-emitter voltage near 2.0 V and its reverse emitter-base voltage
        past 1.0 V.
      - high
-     - ``vcas`` follows ``vcc`` by a fixed offset from a stiff source. The 50 ohm
-       load sits on the tank (a 38 ohm load line with the damping), and a second
-       Nx 10 instance of Q2 keeps ``mid`` up at the current peaks.
+     - ``vcas`` follows ``vcc`` by a fixed offset from a stiff source, and a second
+       Nx 10 instance of Q2 keeps ``mid`` up at the current peaks. The first
+       circuit held the swing by a 38 ohm load line; the tuned output holds it by
+       tank clamps and a 59 ohm feed (D5).
      - ``soa`` awake run with the 0 dBm tone, rows ``soa_vce`` and
        ``soa_veb_reverse``
-     - Met on the schematic after the load line was changed: |V_CE| at most 1.59 V
-       (the detector preamplifier at ss_cold) and reverse V_EB at most 0.73 V (Q2
-       at ff_hot), with the 0 dBm tone at 1.89 V. The |V_CE| margin is thin.
+     - Met on the schematic at +2.5 dBm and 1.89 V: |V_CE| at most 1.553 V (the
+       detector followers at ss_cold) and reverse V_EB at most 0.731 V (ss_hot).
    * - R7
      - The detector's shift at -30 dBm is about one sigma of diode mismatch, so a
        window that passes five healthy seeds also passes a dead core. PTAT edges
@@ -99,7 +98,9 @@ is also listed in ``signoff/pending``.
      - Rows met on the schematic at all five corners and five seeds, and the
        planted tap fault fails ``function_typical``. The edges follow the
        detector's quiet level, which is PTAT, not the detector's own temperature
-       law, and the two five-sigma rules are not yet shown by analysis.
+       law. The two five-sigma rules were worked out from measured sigmas in the
+       design notes and are not met (the lower edge clears the zero-signal level
+       by about two sigmas), so they are listed as ``window_five_sigma``.
    * - R8
      - Q1's base current across R_b moves the core current by up to a factor of two
        over the beta range.
@@ -114,15 +115,16 @@ is also listed in ``signoff/pending``.
      - medium
      - Q1 at Nx 10, a base-emitter MIM to bring Lb down, and a noise budget.
      - ``noise`` at every corner with the largest contributions listed, row ``nf``
-     - Met on the schematic: 3.08 dB at ss_hot, the worst corner.
+     - Met on the schematic: 2.99 dB at ss_hot, the worst corner, with the source
+       held at 290 K (D1).
    * - R10
      - The self-test run was unmeasured, and the self-test rows need ten such runs.
      - medium
      - Runs counted in the plan, the sequence held to 640 ns and timed at typical.
      - the whole ``signoff run`` in CI, with each bench's CPU time in the README;
        one ``selftest`` run timed at tt
-     - Open and listed: one ``selftest`` run takes 6.2 to 7.5 CPU-minutes against
-       3. The attempts are in the design notes.
+     - Met: one ``selftest`` run takes about 2.5 CPU-minutes (D10). The whole CI
+       run is in the README's CPU table.
    * - R11
      - A strike source written with 1.1 mA as its peak delivers 71 fC.
      - low
@@ -196,15 +198,15 @@ from the schematic unless it says extracted, and names its run.
        290 K term from the source-to-output gain.
      - A known-answer test in ``make check`` (a matched 3 dB pad at 27 C reads
        3.075 dB, and the same pad with a 317 K source fails), row ``nf``
-     - STATUS_D1
+     - Fixed. The pad test passes in ``make check``. NF at ss_hot reads 2.99 dB on the schematic (the schematic run of this revision, 4b56edb), with the source at 290 K.
    * - D2
      - ``sig``, ``lo`` and ``hi`` had not settled when the StrongARM decided, so
        the flag flipped between a -33.4 and a -30 dBm tone.
      - high
-     - STATUS_D2_FIX
+     - Each comparator samples its inputs onto 150 fF hold capacitors through NMOS switches that open at the clock edge, before the StrongARM regenerates.
      - ``selftest`` prints the margins at each decision; ``selftest_faults``
        runs the gain-loss sequence
-     - STATUS_D2
+     - Fixed for settling: the kick on ``sig``, ``lo`` and ``hi`` is 0.9 to 1.8 mV and the error at the decision at most 0.42 mV (``make settle`` at tt, ss_cold and ff_hot). The gain-loss sequence (tone 6 dB low) is rejected only at ss_hot, so rows ``selftest_rejects_gain_loss`` and ``selftest_rejects_gain_loss_mismatch`` are open and listed.
    * - D3
      - S21 peaked at 4.7 GHz, 2 dB above its value at 9.5 GHz, and S22 was
        -6 dB.
@@ -213,7 +215,7 @@ from the schematic unless it says extracted, and names its run.
        (Lc 0.9 nH, 0.29 pF and 0.29 pF), and 190 ohm on ``out`` sets its Q.
      - Project row ``s21_centred`` (peak within 1 dB); ``sp`` prints S22 and the
        largest out-of-band S21
-     - STATUS_D3
+     - Fixed on the schematic: the peak gap is at most 0.45 dB (ff_cold), S22 -11.0 dB at tt. EXTRACTED_D3
    * - D4
      - S21 was 10.36 dB and the self-test gain 9.92 dB at ss_hot before
        extraction.
@@ -222,7 +224,7 @@ from the schematic unless it says extracted, and names its run.
        the schematic.
      - Rows ``s21`` and ``function_gain`` at every corner, on the schematic and
        extracted
-     - STATUS_D4
+     - Met on the schematic: S21 14.85 dB and self-test gain 14.20 dB at ss_hot. EXTRACTED_D4
    * - D5
      - 0 dBm was not full swing, and at +5 dBm Q1 reached 2.23 V of |V_CE|.
      - high
@@ -231,14 +233,14 @@ from the schematic unless it says extracted, and names its run.
        ``make swing-sweep`` finds the drive beyond which the swing stops
        growing, and ``soa`` runs 5 dB above it.
      - ``soa`` at +2.5 dBm at every corner; ``make swing-sweep``
-     - STATUS_D5
+     - Fixed on the schematic at +2.5 dBm, the absolute maximum input: |V_CE| at most 1.553 V, reverse V_EB at most 0.731 V. At +5 dBm Q1 reaches 1.61 V in the first tone cycle at ff_cold.
    * - D6
      - The inverse mode cut the strike disturbance by only 12% against a
        forward-mode copy, and the README claimed more.
      - medium
      - A forward-mode variant kept as a patch, and ``make strike-compare``.
      - ``make strike-compare``, recorded in the README
-     - STATUS_D6
+     - Done. At tt the inverse-mode core struck at ``mid`` shows a 3.03 mV peak disturbance (14.1% of the tone) against 3.79 mV (17.8%) for the forward-mode copy struck at the tank, 20% less; the excursions are 9.7 and 10.2 mV. The README states only this.
    * - D7
      - ``recovery_ns`` read 0.2516 ns whatever the design, set by the
        demodulation window.
@@ -246,7 +248,7 @@ from the schematic unless it says extracted, and names its run.
      - The strike bench runs an unstruck twin in the same run and prints the
        peak envelope disturbance and the struck-minus-unstruck excursion.
      - ``strike`` and its tests in ``make check``
-     - STATUS_D7
+     - Fixed: the figures are taken against the twin. The recovery still resolves only to the one-period window (0.11 ns at tt).
    * - D8
      - The inverse-mode transient moved 0.8 dB with the time step.
      - medium
@@ -254,23 +256,23 @@ from the schematic unless it says extracted, and names its run.
        quasi-saturation charge ``qco``). The benches keep steps where halving
        moves the tone gain by less than 0.1 dB.
      - ``make step-study`` and the design notes
-     - STATUS_D8
+     - Done. The transient reads up to about 0.1 dB below S21 at the benches' steps, on the safe side; halving the strike bench's 2 ps step moved the tone by 0.003 dB.
    * - D9
      - The leaf schematics are grids of devices joined by net labels.
      - medium
      - Each leaf redrawn with wires by signal flow, checked by a netlist diff.
      - A netlist diff and a PNG of each leaf
-     - STATUS_D9
+     - Open and listed (``schematics_with_wires``).
    * - D10
      - CI took 147 CPU-minutes, 130 of them in self-test runs.
      - high
-     - STATUS_D10_FIX
+     - Fixed. The pad test passes in ``make check``. NF at ss_hot reads 2.99 dB on the schematic (the schematic run of this revision, 4b56edb), with the source at 290 K.0_FIX
      - The README's CPU table, from the whole CI run
-     - STATUS_D10
+     - Fixed. The pad test passes in ``make check``. NF at ss_hot reads 2.99 dB on the schematic (the schematic run of this revision, 4b56edb), with the source at 290 K.0
    * - D11
      - The bias loop's phase margin reads 180 degrees, since its loop gain never
        reaches 0 dB, and the margin that matters is the gain margin.
      - low
      - A project row on the largest loop gain.
      - Row ``bias_loop_gain`` (at most -6 dB) at every corner
-     - STATUS_D11
+     - Fixed. The pad test passes in ``make check``. NF at ss_hot reads 2.99 dB on the schematic (the schematic run of this revision, 4b56edb), with the source at 290 K.1
