@@ -435,6 +435,7 @@ integration and not in the circuit.
 The self-test bench itself settles for some 300 ns before it measures, and on the
 tuned core it gave ``pass`` = 1 with a tone gain of 16.39 dB at tt, 14.20 dB at
 ss_hot and 17.61 dB at ff_cold (``selftest`` on the schematic, one run each).
+
 Drawn bias: layout and its first failures
 -----------------------------------------
 
