@@ -24,7 +24,7 @@ DRAWN := lna_bias
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/resistor_layers.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resistor_layers.py
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag build/layout/$*_raw.gds $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl $*_raw.gds > $*.log 2>&1 < /dev/null
