@@ -20,7 +20,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # drawn blocks: Magic writes the GDS, then the resistor implant layers it omits are added
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := lna_bias
+DRAWN := lna_bias lna_core
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 layout: $(LAYOUTS)
 
@@ -30,6 +30,12 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resistor_layers.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl $*_raw.gds > $*.log 2>&1 < /dev/null
 	@test -s build/layout/$*_raw.gds || { tail -5 build/layout/$*.log; exit 1; }
 	klayout -b -r layout/resistor_layers.py -rd source=build/layout/$*_raw.gds -rd target=$@
+
+# the core's Nx 10 npn13G2 comes from the kit's KLayout PCell
+build/layout/lna_core.gds: build/layout/npn13G2_nx10.gds
+build/layout/npn13G2_nx10.gds: layout/npn_cell.py
+	@mkdir -p build/layout
+	klayout -b -r layout/npn_cell.py -rd pdk=$(PDK_ROOT)/ihp-sg13g2 -rd target=$@
 
 picture: doc/lna_bias_layout.png
 doc/lna_bias_layout.png: build/layout/lna_bias.gds layout/plot.py

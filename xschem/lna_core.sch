@@ -154,36 +154,6 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 0 490 0 0 {name=l29 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 0 550 0 0 {name=l30 sig_type=std_logic lab=osh}
 T {C_osh 0.29 pF: lower leg of the output tap, steps the 50 ohm load up to the tank} -40 570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 320 520 0 0 {name=C_w1
-m=1
-value=5f}
-C {devices/lab_pin.sym} 320 490 0 0 {name=l31 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 320 550 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {wire load estimate} 280 570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 640 520 0 0 {name=C_w2
-m=1
-value=20f}
-C {devices/lab_pin.sym} 640 490 0 0 {name=l33 sig_type=std_logic lab=tank}
-C {devices/lab_pin.sym} 640 550 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {wire load estimate: tank runs to both Q2 instances, the clamps and the tap} 600 570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 960 520 0 0 {name=C_w3
-m=1
-value=5f}
-C {devices/lab_pin.sym} 960 490 0 0 {name=l35 sig_type=std_logic lab=bias}
-C {devices/lab_pin.sym} 960 550 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {wire load estimate} 920 570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1280 520 0 0 {name=C_w4
-m=1
-value=5f}
-C {devices/lab_pin.sym} 1280 490 0 0 {name=l37 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 1280 550 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {wire load estimate} 1240 570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 520 0 0 {name=C_w5
-m=1
-value=5f}
-C {devices/lab_pin.sym} 1600 490 0 0 {name=l39 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1600 550 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {wire load estimate} 1560 570 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 780 0 0 {name=D_in
 model=npn13G2
 spiceprefix=X
