@@ -26,23 +26,25 @@ box values 0 0 0 0
 # As in the bias, terminals drop on metal2 to metal3 tracks, which meet metal4
 # trunks at the left. The cascode row is wired inside its own channels.
 
-set nets {vss vcc pd_lv in bias emit esense mid vcas tank out det_rf feed osh pd_gate}
+# The RF trunks alternate with quiet ones, and sit 2 um apart, to keep the
+# input, mid and tank trunks from coupling.
+set nets {in vss bias vcc emit pd_lv esense vcas mid feed tank osh out det_rf pd_gate}
 set ports {in bias emit esense mid vcas tank out det_rf vss vcc pd_lv feed}
 set index 0
 foreach net $nets {
-    set trunk($net) [expr {1.0 + $index * 1.2}]
+    set trunk($net) [expr {1.0 + $index * 2.0}]
     incr index
 }
 set left [expr {$trunk([lindex $nets end]) + 3.0}]
 
-# Row 1: Q2, Q1, Q2b, then the clamps and D_in
+# Row 1: D_in, then Q2, Q1, Q2b, then the clamps
 # The Nx 10 cell has its first emitter 3.28 um right of and 3.26 um above its
 # Magic corner, and the others at a pitch of 1.85 um.
 
 set y_row 10.0
 set ey [expr {$y_row + 3.26}]
 channel row_below [expr {$ey - 4.4}] -1 {bias vcas tank emit}
-channel row_above [expr {$ey + 4.4}] 1 {mid feed tank emit bias}
+channel row_above [expr {$ey + 4.4}] 1 {emit bias feed tank mid}
 set row_top [expr {$ey + 4.4 + 5}]
 
 proc npn10 {name x collector base emitter} {
@@ -71,16 +73,8 @@ proc npn10 {name x collector base emitter} {
     return [expr {$x + 23.21}]
 }
 
-set x [expr {$left + 2.0}]
-set x [npn10 Q2 $x mid vcas tank]
-set x_q1 [expr {$x + 3.0}]
-set x [npn10 Q1 $x_q1 mid bias emit]
-set x [npn10 Q2b [expr {$x + 3.0}] mid vcas tank]
-set x [npn10 D_cl1 [expr {$x + 6.0}] feed tank tank]
-set x [npn10 D_cl2 [expr {$x + 3.0}] feed tank tank]
-
 # D_in from the kit's Nx 1 cell, base and emitter joined
-set x [expr {$x + 6.0}]
+set x [expr {$left + 2.0}]
 place npn13G2 D_in $x $y_row
 set xc [expr {$x + 3.28}]
 foreach {dx dy chan net} [list 0.5 1.23 row_above bias -0.5 -1.24 row_below emit] {
@@ -92,7 +86,13 @@ via 2 $xc $ey
 via 3 $xc $ey
 vwire metal4 $xc $ey $track(row_above,emit) 0.6
 land $xc row_above emit
-set row_right [expr {$x + 7.0}]
+
+set x [npn10 Q2 [expr {$x + 10.0}] mid vcas tank]
+set x_q1 [expr {$x + 3.0}]
+set x [npn10 Q1 $x_q1 mid bias emit]
+set x [npn10 Q2b [expr {$x + 3.0}] mid vcas tank]
+set x [npn10 D_cl1 [expr {$x + 6.0}] feed tank tank]
+set x [npn10 D_cl2 [expr {$x + 3.0}] feed tank tank]
 
 # Row 2: resistors, R_E's four strips centred on Q1
 
