@@ -37,9 +37,11 @@ build/layout/npn13G2_nx10.gds: layout/npn_cell.py
 	@mkdir -p build/layout
 	klayout -b -r layout/npn_cell.py -rd pdk=$(PDK_ROOT)/ihp-sg13g2 -rd target=$@
 
-picture: doc/lna_bias_layout.png
+picture: doc/lna_bias_layout.png doc/lna_core_layout.png
 doc/lna_bias_layout.png: build/layout/lna_bias.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd source=$< -rd target=$@ -rd width=700 -rd height=1200
+doc/lna_core_layout.png: build/layout/lna_core.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd source=$< -rd target=$@ -rd width=1200 -rd height=650
 
 clean:
 	rm -rf build

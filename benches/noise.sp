@@ -42,25 +42,19 @@ print noise_load
 print noise_gain
 
 * largest contributions at the output, V^2/Hz
+* Extraction renumbers the resistors and Q2 of the drawn core and bias, so only
+* Q1, which keeps its name, and the coils are listed.
 let c_lb = onoise_r.xrf.xlb.rs^2
 let c_q1 = onoise_q.xrf.xcore.xq1.qnpn13g2^2
 let c_q1_rbi = onoise_q.xrf.xcore.xq1.qnpn13g2_rbi^2
 let c_q1_ic = onoise_q.xrf.xcore.xq1.qnpn13g2_ic^2
-let c_rb = onoise_n.xrf.xbias.xr_b.nr1^2
 let c_le = onoise_r.xrf.xle.rs^2
-let c_re = onoise_n.xrf.xcore.xr_e1.nr1^2 + onoise_n.xrf.xcore.xr_e2.nr1^2 + onoise_n.xrf.xcore.xr_e3.nr1^2 + onoise_n.xrf.xcore.xr_e4.nr1^2
-let c_rsh = onoise_n.xrf.xcore.xr_sh.nr1^2
-let c_q2 = onoise_q.xrf.xcore.xq2.qnpn13g2^2 + onoise_q.xrf.xcore.xq2b.qnpn13g2^2
 let c_lc = onoise_r.xrf.xlc.rs^2
 print c_lb
 print c_q1
 print c_q1_rbi
 print c_q1_ic
-print c_rb
 print c_le
-print c_re
-print c_rsh
-print c_q2
 print c_lc
 .endc
 .end

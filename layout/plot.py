@@ -1,4 +1,4 @@
-# Generates doc/lna_bias_layout.png, the picture of the drawn lna_bias, from its GDS
+# Picture of a drawn block from its GDS
 import pya
 
 view = pya.LayoutView()
