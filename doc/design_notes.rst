@@ -507,3 +507,81 @@ core current agrees within 0.2% (5.002 mA extracted and 4.995 mA schematic at
 tt). In the ``sp`` bench of ``signoff/despike_lna.toml`` at tt, the extracted
 bias moves s21 from 11.76 to 11.59 dB, s11 from -19.9 to -22.5 dB, and k_min from
 11.5 to 7.0, and leaves mu_min at 1.14.
+
+Drawn core: layout and its first failures
+-----------------------------------------
+
+``layout/lna_core.tcl`` draws the core with the procedures it shares with the
+bias in ``layout/draw.tcl`` (``make layout``). D_in, Q2, Q1 and Q2b sit in one
+row, followed by the two clamps D_cl1 and D_cl2. Every Nx 10 device has its
+collector and base bars tapped at nine points, and its emitter bar carries a
+Metal3 strap with three Metal4 risers, so the collector drops of Q2, Q1 and Q2b
+meet on one ``mid`` track just above the row. The four R_E strips lie in one row
+centred on Q1, and ``esense`` is taken from the track that joins their upper
+heads. M_pd has a row of its own, and the MIMs form the top row. As in the bias,
+every other connection drops to a Metal3 track and meets its net's Metal4 trunk
+at the left, where the ports are labelled. The input, mid and tank trunks
+alternate with quiet ones at a 2 um pitch.
+
+These are the problems met on the way, with their fixes:
+
+- The kit's ``sg13g2_pr.gds`` holds npn13G2 only with Nx 1, and Nx 10 is one
+  device in the schematic. ``layout/npn_cell.py`` writes the kit's KLayout PCell
+  with Nx 10 as a static cell (``npn13G2_nx10``), which Magic reads after
+  ``gds readonly true``. LVS matches it as one npn13g2 with nx=10, and DRC passes.
+- The first drawing had D_in at the right end of the row, so the ``bias`` and
+  ``emit`` tracks ran the whole row. The extracted ``sp`` bench at tt then gave
+  s11 -7.4 dB. D_in now sits at the left end, next to the trunks, which gave
+  -7.5 dB, and with the retuned coils below -9.5 dB.
+- The first trunk order put ``tank`` beside ``emit`` and ``mid`` beside
+  ``bias`` at a 1.2 um pitch. The trunks now alternate RF and quiet nets at a
+  2 um pitch.
+- The noise bench named the contributions of R_b, R_E, R_sh and Q2, which
+  extraction renumbers, so every extracted run failed. The bench now lists only
+  Q1, which keeps its name, and the coils.
+
+``signoff run signoff/lna_core.toml`` gave DRC clean and LVS matched, with an
+area of 35,271 um² and 654 fF of extracted wiring capacitance
+(``lna_core.wiring_fF``). The tank carries about 130 fF of it, in place of the
+20 fF that was estimated in the schematic. The only failed item is the pending
+entry for ``core_s21``, which is now met.
+
+Retuning for the extracted core
+-------------------------------
+
+With the extracted core and the old coils (l_tank 0.9 nH, l_emitter 150 pH),
+the ``sp`` bench at tt peaked at 8.45 GHz, with s21 12.2 dB at 9.5 GHz and a
+2.73 dB peak gap, and s11 was -7.4 dB. At ss_hot the gap was 4.13 dB. We set
+l_tank to 0.7 nH, which centred the response (gap 0.03 dB at tt), but s11 then
+read -6.7 dB at tt and -6.0 dB at ss_hot. The extracted input, bias and emitter
+capacitance lowers the real part of the input impedance. A sweep at tt and ss_hot
+showed that l_base barely moves s11 and that a larger emitter coil restores it,
+at some gain. We set l_emitter to 210 pH and kept l_base at 1.1 nH.
+
+The ``sp`` bench of ``signoff/despike_lna.toml`` with the extracted core and
+bias:
+
+======= ====== ======= ======== ===== =====
+corner  s21 dB s11 dB  gap dB   k_min mu_min
+======= ====== ======= ======== ===== =====
+tt      12.97  -9.47   0.04     8.67  1.104
+ss_cold 12.16  -8.60   0.09     9.54  1.088
+ss_hot  11.57  -8.43   0.16     10.0  1.120
+ff_cold 13.44  -10.14  0.70     7.48  1.090
+ff_hot  13.19  -10.23  0.57     7.78  1.118
+======= ====== ======= ======== ===== =====
+
+The schematic without wire loads, with the old coils, gave s21 16.58 dB, s11
+-14.3 dB, a 0.12 dB gap, k_min 15.1 and mu_min 1.15 at tt, and s21 15.21 dB,
+s11 -16.1 dB, a 0.09 dB gap and mu_min 1.17 at ss_hot. The noise bench gives
+NF 2.93 dB at tt and 4.01 dB at ss_hot extracted, against 2.14 and 2.92 dB on
+that schematic. The strike bench at tt recovers in 0.23 ns extracted and 0.10 ns on that
+schematic.
+``core_s21`` on ``signoff/lna_core.toml``, where only the core is extracted,
+reads 13.49, 12.68, 12.08, 13.96 and 13.70 dB at tt, ss_cold, ss_hot, ff_cold
+and ff_hot.
+
+Every row is met, but the layout costs 3.6 dB of gain and 1.1 dB of NF at
+ss_hot, leaving 0.43 dB of margin on s11 there. Most of the loss comes from the
+long Metal3 tracks and Metal4 trunks that carry the RF nets to the bus at the
+left. Direct wiring of in, bias, emit, tank and out is the next step.
