@@ -47,6 +47,8 @@ channel row_below [expr {$ey - 4.4}] -1 {bias vcas tank emit}
 channel row_above [expr {$ey + 4.4}] 1 {emit bias feed tank mid}
 set row_top [expr {$ey + 4.4 + 5}]
 
+# an Nx 10 npn, its bars tapped between the emitters, its emitter strap risen
+# to its track at three points
 proc npn10 {name x collector base emitter} {
     global ey
     place npn13G2_nx10 $name $x [expr {$ey - 3.26}]
