@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core lna_bias lna_det lna_cmp lna_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout layout_core picture rtl synth logic venv test signoff check selftest clean strike-compare step-study crossings swing-sweep settle detlaw sigmas
+.PHONY: all netlists layout picture rtl synth logic venv test signoff check selftest clean strike-compare step-study crossings swing-sweep settle detlaw sigmas
 all: netlists rtl synth layout
 
 # xschem netlists of the leaf cells
@@ -20,7 +20,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # drawn blocks: Magic writes the GDS, then the resistor implant layers it omits are added
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := lna_bias
+DRAWN := lna_bias lna_core
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 layout: $(LAYOUTS)
 
@@ -31,16 +31,17 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resistor_layers.py
 	@test -s build/layout/$*_raw.gds || { tail -5 build/layout/$*.log; exit 1; }
 	klayout -b -r layout/resistor_layers.py -rd source=build/layout/$*_raw.gds -rd target=$@
 
-# lna_core is drawn in part and is in no configuration yet
-layout_core: build/layout/lna_core.gds
+# the core's Nx 10 npn13G2 comes from the kit's KLayout PCell
 build/layout/lna_core.gds: build/layout/npn13G2_nx10.gds
-build/layout/npn13G2_nx10.gds: layout/npn_pcell.py
+build/layout/npn13G2_nx10.gds: layout/npn_cell.py
 	@mkdir -p build/layout
-	klayout -b -r layout/npn_pcell.py -rd nx=10 -rd name=npn13G2_nx10 -rd target=$@
+	klayout -b -r layout/npn_cell.py -rd pdk=$(PDK_ROOT)/ihp-sg13g2 -rd target=$@
 
-picture: doc/lna_bias_layout.png
+picture: doc/lna_bias_layout.png doc/lna_core_layout.png
 doc/lna_bias_layout.png: build/layout/lna_bias.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd source=$< -rd target=$@ -rd width=700 -rd height=1200
+doc/lna_core_layout.png: build/layout/lna_core.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd source=$< -rd target=$@ -rd width=1200 -rd height=650
 
 clean:
 	rm -rf build

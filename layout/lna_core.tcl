@@ -1,141 +1,199 @@
-# lna_core layout, drawn in Magic: the amplifier row, R_E and C_vcas so far
+# lna_core layout, drawn in Magic from the kit's devices
 set out [lindex $argv end]
-set here [file dirname [info script]]
 
 gds readonly true
+gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 gds read npn13G2_nx10.gds
 
-source [file join $here draw.tcl]
+source [file join [file dirname [info script]] draw.tcl]
 
-set r_e [magic::gencell_makecell sg13g2::rppd w 40 l 1.5 bar 0 guard 0]
-set c_vcas [magic::gencell_makecell sg13g2::cap_cmim w 30 l 30]
+# Devices
+
+set cell(r_e) [poly_res rppd 17 0.5]
+set cell(r_feed) [poly_res rppd 10 2]
+set cell(r_sh) [poly_res rppd 2 1.2]
+set cell(r_pdg) [poly_res rppd 0.5 3.3]
+set cell(r_osh) [magic::gencell_makecell sg13g2::rsil w 4 l 1 bar 0 guard 0]
+set cell(m_pd) [nmos 10 0.45 10]
+foreach {key size} {c_30 30 c_be 10 c_out 14 c_tap 5 c_dsh 9.4 c_pdg 20} {
+    set cell($key) [magic::gencell_makecell sg13g2::cap_cmim w $size l $size]
+}
 
 load lna_core -force
 box values 0 0 0 0
 
-# Amplifier row: Q2, Q1, Q2b
-# A cell's first emitter sits 3.28 um right of and 3.26 um above its Magic
-# corner, and its ten emitters are 1.85 um apart.
+# Routing plan
+# As in the bias, terminals drop on metal2 to metal3 tracks, which meet metal4
+# trunks at the left. The cascode row is wired inside its own channels.
 
-set pitch 25.7
-set row_y 40.0
-set x 36.0
-foreach name {Q2 Q1 Q2b} {
-    lassign [place npn13G2_nx10 $name $x $row_y] x1 y1 x2 y2
-    set origin($name) [list [expr {$x1 + 3.28}] [expr {$y1 + 3.26}]]
-    set x [expr {$x + $pitch}]
+# The RF trunks alternate with quiet ones, and sit 2 um apart, to keep the
+# input, mid and tank trunks from coupling.
+set nets {in vss bias vcc emit pd_lv esense vcas mid feed tank osh out det_rf pd_gate}
+set ports {in bias emit esense mid vcas tank out det_rf vss vcc pd_lv feed}
+set index 0
+foreach net $nets {
+    set trunk($net) [expr {1.0 + $index * 2.0}]
+    incr index
 }
-lassign $origin(Q2) x_q2 y_row
-lassign $origin(Q1) x_q1 y_row
-lassign $origin(Q2b) x_q2b y_row
-set span 16.65
-set x_axis [expr {$x_q1 + $span / 2.0}]
+set left [expr {$trunk([lindex $nets end]) + 3.0}]
 
-# mid: one Metal1 bar along the three collector bars
-hwire metal1 [expr {$y_row + 1.24}] [expr {$x_q2 - 0.925}] [expr {$x_q2b + $span + 0.925}] 0.44
-box values [snap [expr {$x_axis - 0.1}]] [snap [expr {$y_row + 1.14}]] \
-    [snap [expr {$x_axis + 0.1}]] [snap [expr {$y_row + 1.34}]]
-label mid c metal1
+# Row 1: D_in, then Q2, Q1, Q2b, then the clamps
+# The Nx 10 cell has its first emitter 3.28 um right of and 3.26 um above its
+# Magic corner, and the others at a pitch of 1.85 um.
 
-# Q1 emitter: the Metal2 bar of its ten emitters, labelled on the axis
-# A label binds to paint of its own cell, so a patch of Metal2 goes under it.
-rect metal2 [expr {$x_axis - 0.3}] [expr {$y_row - 0.3}] [expr {$x_axis + 0.3}] [expr {$y_row + 0.3}]
-box values [snap [expr {$x_axis - 0.1}]] [snap [expr {$y_row - 0.1}]] \
-    [snap [expr {$x_axis + 0.1}]] [snap [expr {$y_row + 0.1}]]
-label emit c metal2
+set y_row 10.0
+set ey [expr {$y_row + 3.26}]
+channel row_below [expr {$ey - 4.4}] -1 {bias vcas tank emit}
+channel row_above [expr {$ey + 4.4}] 1 {emit bias feed tank mid}
+set row_top [expr {$ey + 4.4 + 5}]
 
-# Q1 base
-hwire metal1 [expr {$y_row - 1.14}] [expr {$x_axis - 0.3}] [expr {$x_axis + 0.3}] 0.24
-box values [snap [expr {$x_axis - 0.1}]] [snap [expr {$y_row - 1.24}]] \
-    [snap [expr {$x_axis + 0.1}]] [snap [expr {$y_row - 1.04}]]
-label bias c metal1
-
-# R_E: four strips in a 2 by 2 block under Q1, symmetric about its emitter
-# axis. The upper pair has esense on its lower heads, the lower pair on its
-# upper heads, and the Kelvin sense is taken on the axis of the bar between.
-
-set y_sense [expr {$y_row - 12.0}]
-set gap 2.0
-set strips {}
-foreach {name side level} {R_E1 -1 1 R_E2 1 1 R_E3 -1 -1 R_E4 1 -1} {
-    lassign [place $r_e $name 0 0] x1 y1 x2 y2
-    set width [expr {$x2 - $x1}]
-    set height [expr {$y2 - $y1}]
-    set left [expr {$side < 0 ? $x_axis - $gap / 2.0 - $width : $x_axis + $gap / 2.0}]
-    set bottom [expr {$level > 0 ? $y_sense + 1.5 : $y_sense - 1.5 - $height}]
-    select cell $name
-    move to [snap $left] [snap $bottom]
-    select clear
-    lappend strips $name
+# an Nx 10 npn, its bars tapped between the emitters, its emitter strap risen
+# to its track at three points
+proc npn10 {name x collector base emitter} {
+    global ey
+    place npn13G2_nx10 $name $x [expr {$ey - 3.26}]
+    set e0 [expr {$x + 3.28}]
+    for {set k 0} {$k < 10} {incr k} {
+        set xe [expr {$e0 + $k * 1.85}]
+        via 2 $xe $ey
+        if {$k < 9} {
+            set xm [expr {$xe + 0.925}]
+            foreach {dy chan net} [list 1.23 row_above $collector -1.24 row_below $base] {
+                pad metal1 $xm [expr {$ey + $dy}] 0.44
+                pad via1 $xm [expr {$ey + $dy}] 0.3
+                drop $xm [expr {$ey + $dy}] $chan $net
+            }
+        }
+    }
+    hwire metal3 $ey [expr {$e0 - 0.22}] [expr {$e0 + 16.87}] 0.6
+    foreach k {1 5 8} {
+        set xe [expr {$e0 + $k * 1.85}]
+        via 3 $xe $ey
+        vwire metal4 $xe $ey $::track(row_above,$emitter) 0.6
+        land $xe row_above $emitter
+    }
+    return [expr {$x + 23.21}]
 }
 
-# esense bar on Metal2 through the four inner heads, vss bars on the outer ones
-lassign [spot R_E1/R2] x1 y_upper
-lassign [spot R_E3/R1] x1 y_lower
-lassign [spot R_E1/R1] x1 y_top
-lassign [spot R_E3/R2] x1 y_bottom
-lassign [spot R_E2/R1] x2 other
-set x_left [expr {2 * $x_axis - $x2 - 20.0}]
-set x_right [expr {$x2 + 20.0}]
-rect metal2 $x_left $y_lower $x_right $y_upper
-box values [snap [expr {$x_axis - 0.1}]] [snap [expr {$y_sense - 0.1}]] \
-    [snap [expr {$x_axis + 0.1}]] [snap [expr {$y_sense + 0.1}]]
-label esense c metal2
-foreach y [list $y_top $y_bottom] {
-    hwire metal2 $y $x_left $x_right 0.6
+# D_in from the kit's Nx 1 cell, base and emitter joined
+set x [expr {$left + 2.0}]
+place npn13G2 D_in $x $y_row
+set xc [expr {$x + 3.28}]
+foreach {dx dy chan net} [list 0.5 1.23 row_above bias -0.5 -1.24 row_below emit] {
+    pad metal1 [expr {$xc + $dx}] [expr {$ey + $dy}] 0.44
+    pad via1 [expr {$xc + $dx}] [expr {$ey + $dy}] 0.3
+    drop [expr {$xc + $dx}] [expr {$ey + $dy}] $chan $net
 }
-box values [snap [expr {$x_axis - 0.1}]] [snap [expr {$y_bottom - 0.1}]] \
-    [snap [expr {$x_axis + 0.1}]] [snap [expr {$y_bottom + 0.1}]]
-label vss c metal2
-set x_strap [expr {$x_left + 0.5}]
-vwire metal3 $x_strap $y_bottom $y_top 0.4
-via 2 $x_strap $y_bottom
-via 2 $x_strap $y_top
+via 2 $xc $ey
+via 3 $xc $ey
+vwire metal4 $xc $ey $track(row_above,emit) 0.6
+land $xc row_above emit
 
-# C_vcas beside Q2's base
-# The base bars leave each cell sideways on Metal1, because the emitters' Metal2
-# covers the whole cell above them. Q2b's base joins Q2's on Metal3 under the row.
+set x [npn10 Q2 [expr {$x + 10.0}] mid vcas tank]
+set x_q1 [expr {$x + 3.0}]
+set x [npn10 Q1 $x_q1 mid bias emit]
+set x [npn10 Q2b [expr {$x + 3.0}] mid vcas tank]
+set x [npn10 D_cl1 [expr {$x + 6.0}] feed tank tank]
+set x [npn10 D_cl2 [expr {$x + 3.0}] feed tank tank]
 
-set y_base [expr {$y_row - 1.14}]
-set x_stack [expr {$x_q2 - 4.5}]
-set x_far [expr {$x_q2b + $span + 4.5}]
-hwire metal1 $y_base $x_stack [expr {$x_q2 + 1.0}] 0.24
-hwire metal1 $y_base [expr {$x_q2b + $span - 1.0}] $x_far 0.24
-foreach x [list $x_stack $x_far] {
-    pad metal1 $x $y_base 0.6
-    via 1 $x $y_base
-    via 2 $x $y_base
+# Row 2: resistors, R_E's four strips centred on Q1
+
+set below {vss vcc pd_gate}
+set y_res [expr {$row_top + 2.2 + [llength $below]}]
+channel res_below [expr {$y_res - 1.2}] -1 $below
+set x_centre [expr {$x_q1 + 3.28 + 8.325}]
+set x [expr {$x_centre - 2 * 17.0 - 1.5 * 2.0}]
+foreach name {R_E1 R_E2 R_E3 R_E4} {
+    place $cell(r_e) $name $x $y_res
+    set x [expr {$x + 19.0}]
 }
-set y_link [expr {$y_row - 5.0}]
-vwire metal3 $x_stack $y_base $y_link 0.4
-vwire metal3 $x_far $y_base $y_link 0.4
-hwire metal3 $y_link $x_stack $x_far 0.4
-
-foreach level {3 4 5} {
-    via $level $x_stack $y_base
+set x [expr {$x + 2.0}]
+foreach {key name} {r_feed R_feed r_sh R_sh r_osh R_osh r_pdg R_pdg} {
+    lassign [place $cell($key) $name $x $y_res] x1 y1 x2 y2
+    set x [expr {$x2 + 3.0}]
 }
-lassign [place $c_vcas C_vcas [expr {$x_stack - 38.0}] [expr {$y_base - 16.0}]] x1 y1 x2 y2
-hwire metal6 $y_base [expr {($x1 + $x2) / 2.0}] [expr {$x_stack + 1.0}] 2.0
-box values [snap [expr {$x_stack - 0.1}]] [snap [expr {$y_base - 0.1}]] \
-    [snap [expr {$x_stack + 0.1}]] [snap [expr {$y_base + 0.1}]]
-label vcas c metal5
+set res_top [expr {$y_res + 4.2}]
+set above {esense feed out osh pd_lv}
+channel res_above [expr {$res_top + 1.2}] 1 $above
+set cursor [expr {$res_top + 1.2 + [llength $above]}]
 
-# C_vcas bottom plate to the vss strap
-set x_tab [expr {$x2 - 1.0}]
-vwire metal5 $x_tab [expr {($y1 + $y2) / 2.0}] $y_bottom 1.0
-hwire metal5 $y_bottom $x_tab $x_strap 1.0
-via 3 $x_strap $y_bottom
-via 4 $x_strap $y_bottom
+foreach name {R_E1 R_E2 R_E3 R_E4} {
+    terminal $name/R1 res_above esense
+    terminal $name/R2 res_below vss
+}
+terminal R_feed/R1 res_above feed
+terminal R_feed/R2 res_below vcc
+terminal R_sh/R1 res_above out
+terminal R_sh/R2 res_below vss
+terminal R_osh/R1 res_above osh
+terminal R_osh/R2 res_below vss
+terminal R_pdg/R1 res_above pd_lv
+terminal R_pdg/R2 res_below pd_gate
 
-# Substrate tap on vss under the R_E block
-set y_tap [expr {$y_bottom - 2.5}]
-pad ptap $x_axis $y_tap 1.2
-pad ptapc $x_axis $y_tap 0.3
-pad metal1 $x_axis $y_tap 0.6
-via 1 $x_axis $y_tap
-vwire metal2 $x_axis $y_tap $y_bottom 0.4
+# Row 3: power-down switch on in
+
+set below {in vss}
+set y_n [expr {$cursor + 2.2 + [llength $below]}]
+channel n_below [expr {$y_n - 1.2}] -1 $below
+set n_top [row [expr {$left + 2.0}] $y_n 2.0 {m_pd M_pd}]
+set above {pd_gate}
+channel n_above [expr {$n_top + 1.2}] 1 $above
+set cursor [expr {$n_top + 1.2 + [llength $above]}]
+mos M_pd 10 n_below n_above in pd_gate vss
+
+# Row 4: MIM capacitors, top plates up through TopMetal1, bottom plates on metal5
+# Each cap's two metal5 lines lie above those of the caps to its left, so that
+# no line crosses another cap's metal5.
+
+set caps {
+    c_30 C_in in bias
+    c_be C_be bias emit
+    c_30 C_vcas vcas vss
+    c_out C_out tank out
+    c_out C_osh out osh
+    c_tap C_tap tank det_rf
+    c_dsh C_dsh det_rf vss
+    c_30 C_feed1 feed vss
+    c_30 C_feed2 feed vss
+    c_pdg C_pdg pd_gate vss
+}
+set y_c [expr {$cursor + 2.0}]
+set x [expr {$left + 2.0}]
+set placed {}
+foreach {key name top bottom} $caps {
+    lassign [place $cell($key) $name $x $y_c] x1 y1 x2 y2
+    lappend placed [list $x1 $y1 $x2 $y2 $top $bottom]
+    set x [expr {$x2 + 4.0}]
+}
+set caps_top $y_c
+foreach item $placed {
+    set caps_top [expr {max($caps_top, [lindex $item 3])}]
+}
+set y_line [expr {$caps_top + 3.0}]
+foreach item $placed {
+    lassign $item x1 y1 x2 y2 top bottom
+    vwire metal5 [expr {$x1 + 1.0}] $y2 [expr {$y_line + 0.5}] 1.0
+    hwire metal5 $y_line $trunk($bottom) [expr {$x1 + 1.5}] 1.0
+    via 4 $trunk($bottom) $y_line
+    lappend attach($bottom) $y_line
+    set y_line [expr {$y_line + 1.5}]
+    set x_mid [expr {($x1 + $x2) / 2.0}]
+    set y_mid [expr {($y1 + $y2) / 2.0}]
+    vwire metal6 $x_mid $y_mid [expr {$y_line + 1.0}] 2.0
+    via 5 $x_mid $y_line
+    hwire metal5 $y_line $trunk($top) $x_mid 1.0
+    via 4 $trunk($top) $y_line
+    lappend attach($top) $y_line
+    set y_line [expr {$y_line + 2.5}]
+}
+set top_edge [expr {$y_line + 2.0}]
+
+# Tracks, trunks and port labels
+
+trunks $nets $ports $top_edge
 
 select top cell
 puts "BOUNDS [box values]"
+
 gds write $out
 quit -noprompt
