@@ -790,3 +790,82 @@ Every row is met, but the layout costs 3.6 dB of gain and 1.1 dB of NF at
 ss_hot, leaving 0.43 dB of margin on s11 there. Most of the loss comes from the
 long Metal3 tracks and Metal4 trunks that carry the RF nets to the bus at the
 left. Direct wiring of in, bias, emit, tank and out is the next step.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs each block's shortest bench at four crossings that the
+specification's ranges allow, outside CI: slow transistors at -40 C with the high
+supply (``ss_cold_high``), fast transistors at 85 C with the low supply
+(``ff_hot_low``), and the resistors and capacitors at the corner opposite to the
+transistors (``ss_passives_bcs`` at -40 C and 1.71 V, ``ff_passives_wcs`` at
+85 C and 1.89 V). The first four benches ran on the schematic of the tuned core
+with the schematic bias, before either block was drawn. Every row that these
+benches judge was met at every crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - S21 (dB)
+     - peak gap (dB)
+     - S11 (dB)
+     - mu
+     - start-up (ns)
+     - loop gain (dB)
+     - atest (%)
+   * - ss_cold_high
+     - 15.60
+     - 0.29
+     - -14.9
+     - 1.114
+     - 92.7
+     - -9.49
+     - 7.95
+   * - ff_hot_low
+     - 17.20
+     - 0.33
+     - -13.0
+     - 1.161
+     - 80.0
+     - -9.54
+     - 7.72
+   * - ss_passives_bcs
+     - 16.41
+     - 0.05
+     - -13.6
+     - 1.119
+     - 98.3
+     - -9.42
+     - 4.91
+   * - ff_passives_wcs
+     - 16.85
+     - 0.05
+     - -15.4
+     - 1.163
+     - 80.3
+     - -9.60
+     - 5.43
+
+The self-test, the shortest bench that exercises the detector and the
+comparators, was not run at the crossings yet. ``make crossings`` includes it.
+
+Planted tap fault lost with the drawn core
+------------------------------------------
+
+The planted circuit fault put the detector tap capacitor's lower plate on
+``vss`` in the core schematic. Once ``lna_core`` was simulated from its extracted
+layout, the patched schematic no longer reached any bench, so the fault check
+found ``function_typical`` unchanged and failed (whole CI run at cde5221). The
+fault now moves the coupling capacitor from the detector's preamplifier to its
+RF follower onto ``vss`` in ``lna_det``, which stays a schematic. A planted fault
+must sit in a block that the benches simulate as patched.
+
+CI time with the drawn blocks
+-----------------------------
+
+With the core and bias extracted, one ``selftest`` run grew from 2.9 to 3.7
+CPU-minutes and one ``selftest_faults`` run from 4.0 to 6.2, and the whole CI run
+from about 88 to 126 CPU-minutes (``/usr/bin/time`` around ``.ci/run``), against
+110. The extracted netlists add several hundred capacitors and the junction
+areas of every drawn device. The item is listed as ``ci_cpu_time``.

@@ -28,7 +28,7 @@ is also listed in ``signoff/pending``.
        which the match absorbs.
      - ``sp`` from 0.1 to 30 GHz, rows ``stability_k`` and ``stability_mu``
      - Met on the schematic at all five corners: K at least 15.7 and mu at least
-       1.114 from 1 to 30 GHz. EXTRACTED_R1
+       1.114 from 1 to 30 GHz. With the core and bias extracted (CI run of this revision): K at least 7.5 and mu at least 1.088.
    * - R2
      - A test pin read with k fixed at 27 C misses 10% at ss_hot and ff_cold,
        because an rppd body follows the res corner.
@@ -215,7 +215,7 @@ from the schematic unless it says extracted, and names its run.
        (Lc 0.9 nH, 0.29 pF and 0.29 pF), and 190 ohm on ``out`` sets its Q.
      - Project row ``s21_centred`` (peak within 1 dB); ``sp`` prints S22 and the
        largest out-of-band S21
-     - Fixed on the schematic: the peak gap is at most 0.45 dB (ff_cold), S22 -11.0 dB at tt. EXTRACTED_D3
+     - Fixed on the schematic: the peak gap is at most 0.45 dB (ff_cold), S22 -11.0 dB at tt. With the core and bias extracted (CI run of this revision) the gap is at most 0.70 dB (ff_cold), with the tank coil retuned to 0.7 nH.
    * - D4
      - S21 was 10.36 dB and the self-test gain 9.92 dB at ss_hot before
        extraction.
@@ -224,7 +224,7 @@ from the schematic unless it says extracted, and names its run.
        the schematic.
      - Rows ``s21`` and ``function_gain`` at every corner, on the schematic and
        extracted
-     - Met on the schematic: S21 14.85 dB and self-test gain 14.20 dB at ss_hot. EXTRACTED_D4
+     - Met on the schematic: S21 14.85 dB and self-test gain 14.20 dB at ss_hot. Extracted: S21 11.57 dB and self-test gain 10.81 dB at ss_hot, so the margin after extraction is 2.6 and 1.8 dB.
    * - D5
      - 0 dBm was not full swing, and at +5 dBm Q1 reached 2.23 V of |V_CE|.
      - high

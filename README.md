@@ -69,49 +69,102 @@ settled to within 1 mV at every decision.
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), in the
-whole `signoff run signoff/despike_lna.toml` of this revision run by `.ci/run` in
-a fresh clone. The typical figure is at tt (1.8 V, 27 C). The worst figure is
-taken over the five corners, and the last column gives the spread over the
-mismatch seeds at tt where a row has them. The `soa` rows are at 1.89 V at every
-corner.
+Every row is judged twice here. The schematic column comes from the whole
+`signoff run signoff/despike_lna.toml` at commit 4b56edb, where every block was
+still a schematic with its estimated wire loads and the coils were Lb 1.1 nH, Le
+150 pH and Lc 0.9 nH. The extracted column comes from the whole CI run of this
+revision (`.ci/run` in a fresh clone with an empty HOME), where `lna_core` and
+`lna_bias` are simulated from their extracted layouts (capacitance only) and the
+coils are retuned for them (Le 210 pH, Lc 0.7 nH). The typical figure is at tt
+(1.8 V, 27 C), the worst figure is taken over the five corners, and the seeds
+column gives the spread over the fixed mismatch seeds at tt. The `soa` rows are at
+1.89 V and +2.5 dBm at every corner.
 
-| row | limit | tt | worst corner | mismatch seeds |
-|---|---|---|---|---|
-| s21 | ≥ 9 dB | 11.77 | 10.36 (ss_hot) |  |
-| nf | ≤ 4.5 dB | 2.176 | 3.082 (ss_hot) |  |
-| s11 | ≤ -8 dB | -19.83 | -12.4 (ff_cold) |  |
-| stability_k | ≥ 1 | 11.39 | 8.338 (ff_cold) |  |
-| stability_mu | ≥ 1 | 1.142 | 1.117 (ff_cold) |  |
-| iip3 (stretch, tt only) | ≥ -10 dBm | 0.13 | |  |
-| strike_recovery | ≤ 2 ns | 0.2516 | 0.2549 (ss_cold) |  |
-| strike_recovery_fast (stretch) | ≤ 1 ns | 0.2516 | 0.2549 (ss_cold) |  |
-| startup | ≤ 200 ns | 86.31 | 107.5 (ss_cold) |  |
-| bias_loop | ≥ 45 deg | 180 | 180 (every corner) |  |
-| atest_tracking | ≤ 10 % | 0.2525 | 9.376 (ss_hot) | 0.3016 to 0.6486 (30 seeds) |
-| soa_veb_reverse | ≤ 1.0 V | 0.6764 | 0.7272 (ff_hot) |  |
-| soa_vce | ≤ 1.6 V | 1.48 | 1.587 (ss_cold) |  |
-| soa_vcb_reverse | ≤ 3.8 V | 1.62 | 1.786 (ss_cold) |  |
-| soa_lv_mos | ≤ 1.32 V | 1.291 | 1.359 (ff_cold) |  |
-| soa_hv_mos | ≤ 3.63 V | 1.917 | 1.919 (ss_cold) |  |
-| power (tt only) | ≤ 21 mW | 10.48 | |  |
-| core_current (tt only) | 4.5 to 5.5 mA | 5.028 | |  |
-| bias_detector_current (tt only) | ≤ 0.8 mA | 0.7458 | |  |
-| comparator_power (tt only) | ≤ 0.1 mW | 0.06653 | |  |
-| pd_current (ff_hot only) | ≤ 10 uA |  | 5.729 (ff_hot) |  |
-| function_typical, function | = 1 | 1 | 1 (every corner) | 1 (5 seeds) |
-| function_gain | ≥ 9 dB | 11.37 | 9.92 (ss_hot) | 10.86 to 11.68 (5 seeds) |
-| selftest_rejects (project row) | = 1 | 1 | 1 (every corner) | 1 (5 seeds) |
+| row | limit | schematic tt | schematic worst | extracted tt | extracted worst | extracted seeds |
+|---|---|---|---|---|---|---|
+| s21 | ≥ 9 dB | 16.71 | 14.85 (ss_hot) | 12.97 | 11.57 (ss_hot) |  |
+| nf | ≤ 4.5 dB | 2.182 | 2.99 (ss_hot) | 2.925 | 4.005 (ss_hot) |  |
+| s11 | ≤ -8 dB | -14.69 | -11.71 (ff_cold) | -9.471 | -8.435 (ss_hot) |  |
+| stability_k | ≥ 1  | 16.17 | 15.72 (ff_hot) | 8.667 | 7.475 (ff_cold) |  |
+| stability_mu | ≥ 1  | 1.138 | 1.114 (ss_cold) | 1.104 | 1.088 (ss_cold) |  |
+| iip3 (stretch) | ≥ -10 dBm | -4.452 |  | -1.145 |  |  |
+| strike_recovery | ≤ 2 ns | 0.1135 | 0.153 (ss_hot) | 0.2253 | 0.2615 (ff_cold) |  |
+| strike_recovery_fast (stretch) | ≤ 1 ns | 0.1135 | 0.153 (ss_hot) | 0.2253 | 0.2615 (ff_cold) |  |
+| startup | ≤ 200 ns | 86.4 | 107.3 (ss_cold) | 73.29 | 92.6 (ss_cold) |  |
+| bias_loop | ≥ 45 deg | 180 | 180 (every corner) | 180 | 180 (every corner) |  |
+| atest_tracking | ≤ 10 % | 0.001793 | 7.943 (ss_cold) | 0.0003902 | 7.942 (ss_cold) |  |
+| atest_tracking_mismatch | ≤ 10 % | 0.1768 to 1.047 (30 seeds) |  |  |  | 0.08254 to 1.02 (30 seeds) |
+| soa_veb_reverse | ≤ 1.0 V | 0.6744 | 0.7309 (ss_hot) | 0.6811 | 0.6862 (ff_hot) |  |
+| soa_vce | ≤ 1.6 V | 1.447 | 1.553 (ss_cold) | 1.45 | 1.555 (ss_cold) |  |
+| soa_vcb_reverse | ≤ 3.8 V | 1.38 | 1.535 (ss_cold) | 1.497 | 1.658 (ss_cold) |  |
+| soa_lv_mos | ≤ 1.32 V | 1.292 | 1.359 (ff_cold) | 1.356 | 1.424 (ff_cold) |  |
+| soa_hv_mos | ≤ 3.63 V | 1.935 | 1.939 (ss_cold) | 1.953 | 1.973 (ss_hot) |  |
+| power | ≤ 21 mW | 10.44 |  | 10.2 |  |  |
+| core_current | ≥ 4.5 and ≤ 5.5 mA | 5.006 |  | 4.886 |  |  |
+| bias_detector_current | ≤ 0.8 mA | 0.7458 |  | 0.7417 |  |  |
+| comparator_power | ≤ 0.1 mW | 0.06306 |  | 0.0631 |  |  |
+| pd_current (ff_hot only) | ≤ 10 uA |  | 5.737 (ff_hot) |  | 5.727 (ff_hot) |  |
+| function_typical | ≥ 1  | 1 |  | 1 |  |  |
+| function | ≥ 1  | 1 | 1 (every corner) | 1 | 1 (every corner) |  |
+| function_gain | ≥ 9 dB | 16.36 | 14.2 (ss_hot) | 12.59 | 10.81 (ss_hot) |  |
+| function_mismatch | ≥ 1  | 1 to 1 (5 seeds) |  |  |  | 1 to 1 (5 seeds) |
+| s21_centred (project row) | ≤ 1 dB | 0 | 0.4531 (ff_cold) | 0.0444 | 0.6965 (ff_cold) |  |
+| selftest_rejects (project row) | ≥ 1  | 1 | 1 (every corner) | 1 | 1 (every corner) |  |
+| selftest_rejects_mismatch (project row) | ≥ 1  | 1 to 1 (5 seeds) |  |  |  | 1 to 1 (5 seeds) |
+| selftest_rejects_gain_loss (project row) | ≥ 1  | 0 | 0 (4 of 5 corners) | 0 | 0 (4 of 5 corners) |  |
+| selftest_rejects_gain_loss_mismatch (project row) | ≥ 1  | 0 to 0 (5 seeds) |  |  |  | 0 to 1 (5 seeds) |
+| bias_loop_gain (project row) | ≤ -6 dB | -9.518 | -9.48 (ss_cold) | -9.518 | -9.48 (ss_cold) |  |
 
-One measured row is missed: `soa_lv_mos` reaches 1.36 V at ff_cold and ff_hot, on
-the latch node inside the kit clock gate, which overshoots `vdd_lv` by about 0.1 V
-at a clock edge. The rows of the model, the logic bench, the reset test and the
-flow have no bench yet. The thin margins are S21 and the self-test gain at ss_hot,
-|V_CE| on the detector preamplifier at ss_cold, and the atest tracking at ss_hot.
-The bias loop has no gain crossing (its loop gain stays at -9.5 dB), and the bench
-prints 180 degrees for that case. `signoff/pending` lists every open item with its
-reason.
+The seeds columns give the mismatch samples at tt. The rows of the model, the
+logic bench, the reset test and the flow have no bench yet.
 
+Extraction costs about 3.6 dB of S21 and 1 dB of NF at ss_hot. The drawn core
+carries its RF nets on long Metal3 tracks and Metal4 trunks to a port bus (654 fF
+of wiring in all, 130 fF of it on the tank), and the coils were retuned for it.
+S11 keeps only 0.43 dB of margin at ss_hot, and NF 0.5 dB. Direct, wide wiring of
+`in`, `bias`, `emit`, `tank` and `out` is the next step.
+
+Three rows are missed and listed in `signoff/pending`:
+- `soa_lv_mos` reaches 1.42 V extracted (1.36 V on the schematic) at ff_cold, on
+  the latch node inside the kit clock gate, which overshoots `vdd_lv` at a clock
+  edge. Two other gates were tried and are recorded in the design notes.
+- `selftest_rejects_gain_loss` and its mismatch row: a tone 6 dB low is rejected
+  only at ss_hot and at three of the five seeds, because the window edges follow a
+  PTAT law rather than the detector's own temperature law.
+
+| drawn block | area | wiring capacitance | DRC | LVS | its row, extracted |
+|---|---|---|---|---|---|
+| `lna_core` | 35,271 µm² | 654 fF | clean | match | `core_s21` 11.57 dB at ss_hot, at least 9 |
+| `lna_bias` | 28,496 µm² | 847 fF | clean | match | `bias_startup` 92.6 ns at ss_cold, at most 200 |
+
+These come from `signoff run signoff/lna_core.toml` and `signoff run
+signoff/lna_bias.toml` in the same CI run. The layout pictures are
+`doc/lna_core_layout.png` and `doc/lna_bias_layout.png`.
+
+### Strike on the inverse-mode cascode
+
+`make strike-compare` strikes the inverse-mode core at `mid` and a forward-mode
+copy of it at the tank, where its collector-substrate junction then sits, with
+the same 50 fC strike and -40 dBm tone. Each is measured against an unstruck twin
+in the same run. On the schematic (before layout), with the tuned output:
+
+| corner | peak envelope disturbance, inverse | forward | struck-minus-unstruck excursion, inverse | forward | recovery, inverse | forward |
+|---|---|---|---|---|---|---|
+| tt | 3.03 mV (14.1%) | 3.79 mV (17.8%) | 9.71 mV | 10.23 mV | 0.11 ns | 0.12 ns |
+| ss_cold | 4.39 mV (23.7%) | 5.13 mV (27.6%) | 9.60 mV | 10.20 mV | 0.13 ns | 0.16 ns |
+| ff_hot | 2.03 mV (8.8%) | 2.78 mV (11.9%) | 9.83 mV | 10.22 mV | 0 ns | 0.11 ns |
+
+In this model the inverse mode lowers the peak envelope disturbance by 14 to 27%
+and the raw excursion by 4 to 6%. Both forms recover well inside 1 ns. The
+recovery time resolves only to about one tone period (0.105 ns), since the
+envelope is demodulated over whole periods.
+
+### Full swing
+
+`make swing-sweep` found the output swing saturated from -2.5 dBm of drive at tt
+(-7.5 dBm at ff_cold, -5 dBm at ss_cold), on the schematic. The `soa` rows are
+judged at +2.5 dBm, 5 dB above that, which is the absolute maximum input. At
++5 dBm Q1 reached 1.61 V of |V_CE| in the first tone cycle at ff_cold.
 
 ## Self-test
 
