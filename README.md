@@ -218,33 +218,39 @@ or here:
 
 ## CPU time
 
-The whole CI run took 26.9 minutes on eight cores (147 CPU-minutes in all). The
-table gives the wall time of each bench's runs in that run. Every run is one
-ngspice thread, and eight ran at a time on eight cores, so a run's wall time is
-close to its CPU time. Run alone at tt, ss_cold and ss_hot, one `selftest` run
-took 6.2 to 7.5 CPU-minutes, which is over the 3 CPU-minute budget. That item is
-open, and the design notes record what was tried.
+The whole CI run of commit cde5221 (`.ci/run` in a fresh clone, eight cores) took
+22.9 minutes and 126 CPU-minutes in all (user and system time of `.ci/run`), which
+is over the 110 CPU-minute budget. That item is listed as `ci_cpu_time`. The table
+gives each bench's runs in `signoff run signoff/despike_lna.toml` of that run, as
+the time from writing a run's deck to its last log line. Every run is one ngspice
+thread and eight ran at a time, so these times are close to CPU time. The two
+drawn blocks' own configurations took under a minute together.
 
 | bench | runs | minutes per run | longest run | minutes in all |
 |---|---|---|---|---|
-| sp | 5 | 0.01 | 0.02 | 0.1 |
+| sp | 5 | 0.02 | 0.02 | 0.1 |
 | noise | 5 | 0.01 | 0.01 | 0.0 |
-| iip3 | 1 | 0.11 | 0.11 | 0.1 |
-| strike | 5 | 0.07 | 0.09 | 0.4 |
-| startup | 5 | 0.07 | 0.07 | 0.3 |
-| biasloop | 5 | 0.01 | 0.01 | 0.0 |
-| atest | 35 | 0.02 | 0.03 | 0.7 |
-| soa | 5 | 2.16 | 2.72 | 10.8 |
-| power | 1 | 2.58 | 2.58 | 2.6 |
-| pdcurrent | 1 | 2.68 | 2.68 | 2.7 |
-| selftest | 10 | 8.33 | 8.70 | 83.3 |
-| selftest_faults | 10 | 3.94 | 4.18 | 39.4 |
-| planted tap fault (selftest at tt) | 1 | 7.3 | 7.3 | 7.3 |
+| iip3 | 1 | 0.25 | 0.25 | 0.3 |
+| strike | 5 | 0.37 | 0.42 | 1.8 |
+| startup | 5 | 0.14 | 0.14 | 0.7 |
+| biasloop | 5 | 0.02 | 0.02 | 0.1 |
+| atest | 35 | 0.02 | 0.03 | 0.8 |
+| soa | 5 | 2.27 | 2.48 | 11.3 |
+| power | 1 | 3.89 | 3.89 | 3.9 |
+| pdcurrent | 1 | 3.06 | 3.06 | 3.1 |
+| selftest | 10 | 3.66 | 4.06 | 36.6 |
+| selftest_faults | 10 | 6.24 | 6.90 | 62.4 |
+| planted circuit fault (selftest at tt) | 1 | 3.57 | 3.57 | 3.6 |
 
+The self-test benches dominate. With every block a schematic (the schematic run
+at 4b56edb) a `selftest` run took 2.9 minutes and a `selftest_faults` run 4.0, and
+the extracted blocks add about a quarter and a half to them.
 
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the runs
   that cover them.
 - `doc/design_notes.rst`: the failures met while building the design, with their
-  causes and fixes.
+  causes and fixes, and the attempts at each missed target.
+- `signoff/pending`: every row and part of the specification that is not met or
+  not built yet, with its reason.
