@@ -168,7 +168,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1
-value=10k}
+value=9.94k}
 C {sg13g2_pr/rppd.sym} 0 -170 0 0 {name=R_bd2
 w=1e-6
 l=38.2e-6
@@ -177,7 +177,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1
-value=10k}
+value=9.94k}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 -80 0 0 {name=MN_bd l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 0 -80 0 -50 {lab=}
 C {gnd.sym} 0 -50 0 0 {name=l32 lab=vss global=false}
@@ -203,7 +203,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1
-value=13k}
+value=12.9k}
 C {sg13g2_pr/rppd.sym} 250 200 0 0 {name=R_l2
 w=1e-6
 l=41.3e-6
@@ -212,7 +212,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1
-value=10.8k}
+value=10.7k}
 C {sg13g2_pr/rppd.sym} 250 430 0 0 {name=R_l3
 w=1e-6
 l=62.0e-6
@@ -221,7 +221,7 @@ body=vss
 spiceprefix=X
 b=0
 m=1
-value=16.2k}
+value=16.1k}
 C {sg13g2_pr/sg13_hv_nmos.sym} 230 520 0 0 {name=MN_lad l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 250 520 250 550 {lab=}
 C {gnd.sym} 250 550 0 0 {name=l36 lab=vss global=false}
