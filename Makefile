@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core lna_bias lna_det lna_cmp lna_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout picture rtl synth logic venv test signoff check selftest clean strike-compare step-study crossings swing-sweep settle detlaw sigmas
+.PHONY: all netlists layout picture schematic-pictures rtl synth logic venv test signoff check selftest clean strike-compare step-study crossings swing-sweep settle detlaw sigmas
 all: netlists rtl synth layout
 
 # xschem netlists of the leaf cells
@@ -53,6 +53,15 @@ $(VENV)/.installed: requirements.txt
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
+
+# schematic pictures for the documents: xschem prints an SVG, tools/schematic_png.py makes a small PNG
+SCHEMATIC_PICTURES := $(CELLS:%=doc/%_schematic.png)
+schematic-pictures: $(SCHEMATIC_PICTURES)
+doc/%_schematic.png: xschem/%.sch tools/schematic_png.py | $(VENV)/.installed
+	@mkdir -p build/schematic $(HOME)/.xschem
+	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' --svg --plotfile build/schematic/$*.svg $<
+	@test -s build/schematic/$*.svg
+	$(VENV)/bin/python tools/schematic_png.py build/schematic/$*.svg $@ --source $<
 
 test: venv
 	$(VENV)/bin/python -m pytest -q tests
