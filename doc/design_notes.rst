@@ -869,3 +869,89 @@ CPU-minutes and one ``selftest_faults`` run from 4.0 to 6.2, and the whole CI ru
 from about 88 to 126 CPU-minutes (``/usr/bin/time`` around ``.ci/run``), against
 110. The extracted netlists add several hundred capacitors and the junction
 areas of every drawn device. The item is listed as ``ci_cpu_time``.
+
+Leaf schematics redrawn
+-----------------------
+
+The five leaf schematics were grids of devices joined by net labels. Each is now
+drawn with wires by signal flow, with inputs on the left, outputs on the right,
+supplies at the top, ground at the bottom and the pins at the sheet edges, and the
+reason for each size stands in a short text beside the device. Lines that fan out
+to many gates keep labels, as usual: the select lines of the mux (``bs_hv``,
+``bs_hv_b``, ``ds_hv``, ``ds_hv_b`` and ``idle``), the comparator clocks
+(``clkb_sa``, ``trk``), the power-down lines and the mirror gate of the bias
+(``pd_hv``, ``pd_hv_b``, ``gate``), and ``vcas`` at the collectors of the two
+detector followers. The rppd resistors of the mux and the detector show their
+nominal values from the kit's formula (9.94k for each half of the mux divider, for
+example). That value is only printed on the sheet and does not reach the netlist.
+
+The netlist that ``make netlists`` writes was compared with the netlist of the same
+cell written from the sheets at main (d34d8cd). For every cell the sorted device
+lines and the ``.subckt`` line are identical, and so is the whole netlist apart
+from the comment line that names the sheet:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - device lines
+     - sorted device lines
+     - whole netlist
+   * - ``lna_core``
+     - 25
+     - identical
+     - identical
+   * - ``lna_bias``
+     - 44
+     - identical
+     - identical
+   * - ``lna_det``
+     - 36
+     - identical
+     - identical
+   * - ``lna_cmp``
+     - 51
+     - identical
+     - identical
+   * - ``lna_mux``
+     - 48
+     - identical
+     - identical
+
+The instances also keep their earlier order in each file. The kit draws each
+instance's mismatch in netlist order, so a new order gives every fixed seed a
+different sample and moves the seed figures of the detector, the comparators and
+the mux. The first redrawn comparator and bias sheets had changed that order, and
+it was restored.
+
+Two drafts failed the diff before they were fixed. In the first mux sheet a corner
+of the ``bs_hv`` wire sat on the ``bs_hv_b`` node, so xschem joined the two outputs
+of each level shifter, and the divider and ladder taps came out as ``net1`` to
+``net6`` because a name on a wire segment does not name its net. The taps now
+carry labels. In the first detector sheet a corner of the ``vb`` rail sat on the
+drain wire of MP_amp and joined ``vb`` to ``vamp``. Wires that only cross stay
+apart in xschem, and only a wire end on another wire joins them.
+
+The planted detector fault patches this sheet, so its patch was rewritten for the
+new drawing. It now replaces the wire from the lower plate of C_amp_c to ``fb``
+with a ground, and the patched netlist is identical to the one the old patch gave
+on the old sheet (``XC_amp_c amp_c vss``). The fault check itself was not run.
+
+After the redraw (sheets at a935d7a), ``signoff run signoff/lna_core.toml --only
+lvs`` and the same for ``lna_bias`` matched both drawn layouts against these
+netlists, and ``signoff sim signoff/despike_lna.toml startup --corner tt`` gave a
+start-up of 73.29 ns, with the core and the bias extracted and the other cells from
+their schematics. That is the extracted typical figure of the README. No other
+bench was run. With identical netlists the earlier figures still hold.
+
+``make schematic-pictures`` writes a picture of each leaf,
+``doc/lna_core_schematic.png`` and the like, 43 to 59 kB each. xschem prints the
+sheet as SVG, and ``tools/schematic_png.py`` draws it 2000 pixels wide with
+CairoSVG, trims the margin and cuts it to 24 colours with Pillow. Both packages are
+in ``requirements.txt``, and CairoSVG needs the cairo library (Debian package
+``libcairo2``).
+
+The old mux sheet gave no reason for the sizes of the transmission gates (2/0.45 um
+NMOS and 4/0.45 um PMOS, 10/0.45 um on ``atest``), of MN_atpd and of the idle NOR,
+and the new sheet gives only their sizes. The old detector text called MP_amp 20
+times MP_in. Its width is ten times (160 against 16 um), and the sheet now says so.

@@ -262,7 +262,7 @@ from the schematic unless it says extracted, and names its run.
      - medium
      - Each leaf redrawn with wires by signal flow, checked by a netlist diff.
      - A netlist diff and a PNG of each leaf
-     - Open and listed (``schematics_with_wires``).
+     - Redrawn. Each leaf's netlist is identical to the one before the redraw, and a picture of each is in ``doc/`` (design notes, leaf schematics redrawn).
    * - D10
      - CI took 147 CPU-minutes, 130 of them in self-test runs.
      - high

@@ -33,7 +33,8 @@ one flag.
 ```
 
 The leaf cells `lna_core`, `lna_bias`, `lna_det`, `lna_cmp` and `lna_mux` are
-xschem schematics in `xschem/`. The coil model, `lna_rf` and the top level
+xschem schematics in `xschem/`, drawn by signal flow (pictures in `doc/`, such as
+`doc/lna_core_schematic.png`). The coil model, `lna_rf` and the top level
 `despike_lna` are SPICE subcircuits in `spice/`, and the sequencer is
 `rtl/selftest_seq.sv`. The three coils are lumped models (series L and R, Q of 12
 at 9.5 GHz) outside the core. `lna_core` and `lna_bias` are drawn in Magic by the
@@ -215,6 +216,7 @@ or here:
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges |
 | `make settle`, `make detlaw`, `make sigmas` | comparator input settling, the detector's level against tone power, and the window's mismatch sigmas |
 | `make picture` | the layout pictures in `doc/` |
+| `make schematic-pictures` | a picture of each leaf schematic in `doc/` |
 
 ## CPU time
 
