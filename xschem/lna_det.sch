@@ -54,7 +54,7 @@ spiceprefix=X
 b=0
 m=1
 value=11.5k}
-C {sg13g2_pr/cap_cmim.sym} 460 -250 0 0 {name=C_vb
+C {sg13g2_pr/cap_cmim.sym} 420 -250 0 0 {name=C_vb
 model=cap_cmim
 w=26e-6
 l=26e-6
@@ -251,7 +251,7 @@ m=1
 value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/capa.sym} 560 -250 0 0 {name=C_w4
+C {devices/capa.sym} 510 -250 0 0 {name=C_w4
 m=1
 value=3f
 footprint=1206
@@ -298,14 +298,14 @@ T {Q_dd: vb sits one Vbe above} -300 -230 0 0 0.15 0.15 {}
 T {a chain like the followers} -300 -215 0 0 0.15 0.15 {}
 T {R_da 32, R_db 2, R_dc 66 units:} -300 -120 0 0 0.15 0.15 {}
 T {the 17.5 kOhm chain sets 20 uA} -300 -105 0 0 0.15 0.15 {}
-N 320 -280 460 -280 {lab=vb}
-N 460 -280 560 -280 {lab=vb}
-N 560 -280 600 -280 {lab=vb}
-C {gnd.sym} 460 -220 0 0 {name=l13 lab=vss global=false}
-C {gnd.sym} 560 -220 0 0 {name=l14 lab=vss global=false}
-T {C_vb 1 pF keeps} 420 -200 0 0 0.15 0.15 {}
-T {the tone off vb} 420 -185 0 0 0.15 0.15 {}
-C {lab_wire.sym} 400 -280 0 0 {name=l15 sig_type=std_logic lab=vb}
+N 320 -280 420 -280 {lab=vb}
+N 420 -280 510 -280 {lab=vb}
+N 510 -280 600 -280 {lab=vb}
+C {gnd.sym} 420 -220 0 0 {name=l13 lab=vss global=false}
+C {gnd.sym} 510 -220 0 0 {name=l14 lab=vss global=false}
+T {C_vb 1 pF keeps} 400 -195 0 0 0.15 0.15 {}
+T {the tone off vb} 400 -180 0 0 0.15 0.15 {}
+C {lab_wire.sym} 370 -280 0 0 {name=l15 sig_type=std_logic lab=vb}
 N 720 -370 720 -200 {lab=vamp}
 N 600 -280 1180 -280 {lab=vb}
 N 1180 -280 1700 -280 {lab=vb}
