@@ -37,7 +37,7 @@ xdut rf_in rf_out vcc vdd_lv 0 pd test_en clk atest pass despike_lna
 
 .option method=gear reltol=1e-4
 .save v(pass) v(vcc) v(vdd_lv) i(vcc) i(vlv) v(xdut.cmp_lo) v(xdut.cmp_hi) v(xdut.sel_bias) v(xdut.sel_det) @l.xdut.xrf.xlc.ls[i]
-.tran 20p {t_end}
+.tran 100p {t_end}
 
 .control
 set num_threads=1

@@ -12,14 +12,14 @@
 * The tester's order: test_en rises with clk held low, the tone is applied, and clk
 * starts once the tone is steady. The sequence ends 48 cycles after the first
 * clock edge; from then on the bias channel stays selected and atest is read.
-* A 9.5 GHz tone is most of the CPU time, so this bench applies it only from the
-* end of the bias samples (370 ns) to just after the last detector sample. That is
-* 90 ns before the first detector sample, about 22 detector time constants at the
-* slowest corner (4.1 ns at ss_cold). Its second source cancels the first
-* exactly, because it starts 1160 whole periods (122.1 ns) later.
+* A 9.5 GHz tone is most of the CPU time, so this bench applies it only from 50 ns
+* before the first detector sample (410 ns) to just after the last one. That is
+* twelve detector time constants at the slowest corner (4.1 ns at ss_cold). Its
+* second source cancels the first exactly, because it starts 779 whole periods
+* (82.0 ns) later.
 .param tper=10n ncyc=52
 .param t_on=5n t_clk=30n t_end=545n
-.param t_tone={t_clk+34*tper} t_tone_off={t_tone+1160/9.5g}
+.param t_tone={t_clk+38*tper} t_tone_off={t_tone+779/9.5g}
 .csparam lv={vdd_lv}
 
 * supplies
@@ -60,7 +60,7 @@ set num_threads=1
 run
 meas tran pass_start find v(pass) at=25n
 meas tran pass_end find v(pass) at=540n
-meas tran out_rms rms v(rf_out) from=400n to=480n
+meas tran out_rms rms v(rf_out) from=430n to=480n
 meas tran atest_v avg v(atest) from=520n to=540n
 meas tran esense_v avg v(xdut.esense) from=520n to=540n
 let pass = (pass_end gt lv/2) * (pass_start lt lv/2)

@@ -19,7 +19,7 @@
 .param t_on1=5n t_clk1=20n t_off1=545n
 .param t_on2=555n t_clk2=570n t_off2=1095n
 .param t_on3=1105n t_clk3=1120n t_end=1640n
-.param t_tone3={t_clk3+34*tper} t_span={1160/9.5g}
+.param t_tone3={t_clk3+38*tper} t_span={779/9.5g}
 .param amp_loss={20m*10**(-loss_db/20)}
 .csparam lv={vdd_lv}
 
@@ -39,7 +39,7 @@ vck2 ck_m1 ck_m2 pulse(0 {vdd_lv} {t_clk2} 100p 100p {tper/2-100p} {tper} {ncyc}
 vck3 ck_m2 0 pulse(0 {vdd_lv} {t_clk3} 100p 100p {tper/2-100p} {tper} {ncyc})
 rck ck_s clk 50
 
-* -30 dBm lowered by loss_db in the third sequence, for 1160 whole periods and
+* -30 dBm lowered by loss_db in the third sequence, for 779 whole periods and
 * stopped by a source that cancels it
 vrf3 rf_s rf_m dc 0 sin(0 {amp_loss} 9.5g {t_tone3})
 vrf3_off rf_m 0 dc 0 sin(0 {-amp_loss} 9.5g {t_tone3+t_span})

@@ -488,20 +488,22 @@ Self-test tone window
 ---------------------
 
 A run of ``selftest`` cost 6 to 8.7 CPU-minutes, almost all of it in the
-9.5 GHz tone. The bench now applies the tone only from 370 ns, the end of the
-last bias sample's cycle, to 492.1 ns, just after the last detector decision
-(1160 whole periods, stopped by a second source that cancels it). The tester
-still raises ``test_en`` before the tone and the tone before the clock, and
-only the bench takes this shortcut.
+9.5 GHz tone. The bench now applies the tone only from 410 ns, 50 ns before
+the first detector decision, to 492 ns, just after the last one (779 whole
+periods, stopped by a second source that cancels it). The first version started
+it at 370 ns, the end of the last bias sample's cycle, and the lead was cut to
+50 ns with the drawn blocks (see the CPU time entry below). The tester still
+raises ``test_en`` before the tone and the tone before the clock, and only the
+bench takes this shortcut.
 
 We measured the detector's settling with the ``det_law`` testbench
 (``make detlaw``), which starts the -30 dBm tone on ``lna_rf`` alone and reads
 ``det`` against its final value. The slowest corner is ss_cold, with 29.9%,
 8.1% and 2.4% of the step left 5, 10 and 15 ns after the tone starts, a time
 constant of about 4.1 ns (3.6 ns at tt). The first detector decision comes
-90 ns after the tone starts, about 22 time constants at ss_cold. What is left
-then is a slow bias drift of the detector under drive, below 0.3% of the shift
-at tt.
+50 ns after the tone starts, about twelve time constants at ss_cold. What is
+left then is a slow bias drift of the detector under drive, below 0.3% of the
+shift at tt.
 
 One run with the tone from 10 ns, as the tester applies it, was made outside CI
 on the same schematic (``selftest`` at tt, the bench's tone parameters
@@ -517,6 +519,23 @@ figure                          tone from 370 ns     tone from 10 ns
 least ``margin_hi`` (bias)      47.91                47.75
 CPU time                        149 s                462 s
 ==============================  ===================  ===================
+
+The same comparison was made again with the 50 ns lead, with the core and bias
+extracted (``selftest`` at tt, the deck of the signoff run copied and its tone
+parameters changed by hand):
+
+==============================  ===================  ===================
+figure                          tone from 410 ns     tone from 10 ns
+==============================  ===================  ===================
+``pass``                        1                    1
+``gain_db``                     12.58684             12.58677
+``det_margin_mv``               17.995               18.020
+``bias_margin_mv``              43.106               43.130
+run time                        181 s                760 CPU-s
+==============================  ===================  ===================
+
+The first run time is from deck to last log line while other runs shared the
+machine, and the second is the user and system time of ngspice alone.
 
 The ``selftest`` runs took 147 to 157 CPU-seconds at the five corners and 144 to
 153 CPU-seconds at the five seeds. A 500 ps step limit in place of 100 ps left
@@ -799,9 +818,14 @@ specification's ranges allow, outside CI: slow transistors at -40 C with the hig
 supply (``ss_cold_high``), fast transistors at 85 C with the low supply
 (``ff_hot_low``), and the resistors and capacitors at the corner opposite to the
 transistors (``ss_passives_bcs`` at -40 C and 1.71 V, ``ff_passives_wcs`` at
-85 C and 1.89 V). The first four benches ran on the schematic of the tuned core
-with the schematic bias, before either block was drawn. Every row that these
-benches judge was met at every crossing:
+85 C and 1.89 V). Like the macro's own runs, it simulates ``lna_core`` and
+``lna_bias`` from their extracted layouts. Its first run took every block as a
+schematic, and with the coils retuned for the extracted core that is no longer
+the product: S21 then peaked at 10.7 to 11.65 GHz, 2.1 to 4.5 dB above its value
+at 9.5 GHz. The configuration now names the two layouts.
+
+Every row that these benches judge was met at every crossing in the run of this
+revision with both blocks extracted:
 
 .. list-table::
    :header-rows: 1
@@ -814,41 +838,52 @@ benches judge was met at every crossing:
      - start-up (ns)
      - loop gain (dB)
      - atest (%)
+     - self-test gain (dB)
+     - detector, bias margin (mV)
    * - ss_cold_high
-     - 15.60
-     - 0.29
-     - -14.9
-     - 1.114
-     - 92.7
+     - 12.22
+     - 0.09
+     - -8.67
+     - 1.088
+     - 78.9
      - -9.49
      - 7.95
+     - 11.47
+     - 13.98, 32.08
    * - ff_hot_low
-     - 17.20
-     - 0.33
-     - -13.0
-     - 1.161
-     - 80.0
+     - 13.13
+     - 0.57
+     - -10.15
+     - 1.118
+     - 68.2
      - -9.54
      - 7.72
+     - 13.13
+     - 21.91, 53.70
    * - ss_passives_bcs
-     - 16.41
-     - 0.05
-     - -13.6
-     - 1.119
-     - 98.3
+     - 12.41
+     - 0.21
+     - -8.97
+     - 1.087
+     - 84.8
      - -9.42
      - 4.91
+     - 12.16
+     - 17.98, 33.75
    * - ff_passives_wcs
-     - 16.85
-     - 0.05
-     - -15.4
-     - 1.163
-     - 80.3
+     - 13.32
+     - 0.00
+     - -9.91
+     - 1.124
+     - 67.4
      - -9.60
-     - 5.43
+     - 5.42
+     - 12.84
+     - 17.63, 49.15
 
-The self-test, the shortest bench that exercises the detector and the
-comparators, was not run at the crossings yet. ``make crossings`` includes it.
+The self-test passed at every crossing, and ``atest`` read the R_E drop within
+0.04% at its end. S11 is the thinnest figure, 0.67 dB inside its limit at
+``ss_cold_high``, as it is at ss_hot in the macro's own corners.
 
 Planted tap fault lost with the drawn core
 ------------------------------------------
@@ -869,3 +904,37 @@ CPU-minutes and one ``selftest_faults`` run from 4.0 to 6.2, and the whole CI ru
 from about 88 to 126 CPU-minutes (``/usr/bin/time`` around ``.ci/run``), against
 110. The extracted netlists add several hundred capacitors and the junction
 areas of every drawn device. The item is listed as ``ci_cpu_time``.
+
+Three changes bring the run back under the budget. Each was tried in runs at tt
+with the core and bias extracted, and the CPU times were taken while other runs
+shared the machine, so only their ratios count:
+
+- The self-test tone now starts 50 ns before the first detector sample, at
+  410 ns, in place of 90 ns. That is twelve detector time constants at ss_cold.
+  One ``selftest`` run costs about 22% less, and the figures hardly move:
+
+  ========================  ==============  ==============  ==============
+  figure (``selftest``, tt)  90 ns lead      50 ns lead      30 ns lead
+  ========================  ==============  ==============  ==============
+  ``gain_db``               12.58688        12.58684        12.58695
+  ``det_margin_mv``         18.041          17.995          17.428
+  ``bias_margin_mv``        43.106          43.106          43.106
+  ========================  ==============  ==============  ==============
+
+  With a 30 ns lead the first detector sample still read 0.6 mV low, so that
+  lead was not taken. With the 50 ns lead the five mismatch seeds at tt passed,
+  with gains of 11.96 to 12.79 dB and detector margins of 11.9 to 20.4 mV.
+  ``selftest_faults`` applies its third sequence's tone with the same lead.
+- ``power`` and ``pdcurrent`` step at most 100 ps in place of 20 ps. Their
+  signals are averages over whole clock cycles, and the figures stayed put:
+  ``pdcurrent`` read 4.116 and 4.132 uA, and ``power`` 10.204 mW in both runs,
+  with the core at 4.887 and 4.886 mA. They cost 62% and 26% less.
+- A 1 ns step limit on the self-test added nothing, because the clock edges and
+  the tone set the step.
+
+In a study deck of the first 200 ns of ``selftest`` without the tone, 46 of
+58 CPU-seconds went into loading the matrix, which is mostly the evaluation of
+about 300 PSP instances (the extracted bias alone splits its fingers into 58
+PMOS and 11 NMOS). A charge tolerance of 1e-13 C cut that deck to 39 s, but it
+was not taken, because its effect on the detector margins with the tone was
+not measured.

@@ -266,13 +266,17 @@ from the schematic unless it says extracted, and names its run.
    * - D10
      - CI took 147 CPU-minutes, 130 of them in self-test runs.
      - high
-     - Fixed. The pad test passes in ``make check``. NF at ss_hot reads 2.99 dB on the schematic (the schematic run of this revision, 4b56edb), with the source at 290 K.0_FIX
+     - The self-test tone is applied from 50 ns before the first detector sample,
+       twelve detector time constants at the slowest corner, and stopped after the
+       last. The bias fault is shown by the comparators' own decisions, and
+       ``power`` and ``pdcurrent`` run with a 100 ps step limit.
      - The README's CPU table, from the whole CI run
-     - Fixed. The pad test passes in ``make check``. NF at ss_hot reads 2.99 dB on the schematic (the schematic run of this revision, 4b56edb), with the source at 290 K.0
+     - D10_STATUS
    * - D11
      - The bias loop's phase margin reads 180 degrees, since its loop gain never
        reaches 0 dB, and the margin that matters is the gain margin.
      - low
      - A project row on the largest loop gain.
      - Row ``bias_loop_gain`` (at most -6 dB) at every corner
-     - Fixed. The pad test passes in ``make check``. NF at ss_hot reads 2.99 dB on the schematic (the schematic run of this revision, 4b56edb), with the source at 290 K.1
+     - Fixed: the largest loop gain is -9.52 dB at tt and -9.48 dB at ss_cold, the
+       worst corner, both on the schematic and extracted (README results).
