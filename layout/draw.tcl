@@ -79,6 +79,18 @@ proc poly_res {kind w l} {
     return [magic::gencell_makecell sg13g2::$kind w $w l $l bar 0 guard 0]
 }
 
+# metal4 trunk positions from x = 1 um at the given pitch, returning the x
+# where the devices may start, 3 um past the last trunk
+proc bus {nets pitch} {
+    global trunk
+    set index 0
+    foreach net $nets {
+        set trunk($net) [expr {1.0 + $index * $pitch}]
+        incr index
+    }
+    return [expr {$trunk([lindex $nets end]) + 3.0}]
+}
+
 # tracks of a channel, from y0 in steps of 1 um (negative steps go down)
 proc channel {name y0 step nets} {
     global track
@@ -103,6 +115,13 @@ proc land {x chan net} {
     global track span
     via 3 $x $track($chan,$net)
     lappend span($chan,$net) $x
+}
+
+# an npn bar tapped at x,y and dropped to the net's track
+proc tap {x y chan net} {
+    pad metal1 $x $y 0.44
+    pad via1 $x $y 0.3
+    drop $x $y $chan $net
 }
 
 proc terminal {name chan net} {
@@ -166,6 +185,28 @@ proc row {x y gap cells} {
         set top [expr {max($top, $y2)}]
     }
     return $top
+}
+
+# a row of MOS from x, above cursor, between the channels name_below and
+# name_above. Each device is {cell instance fingers drain gate source ?tied?}
+# or {gap width}. Returns the cursor above the upper channel.
+proc mos_row {name x cursor gap below above devices} {
+    set y [expr {$cursor + 2.2 + [llength $below]}]
+    channel ${name}_below [expr {$y - 1.2}] -1 $below
+    set cells {}
+    foreach device $devices {
+        lappend cells {*}[lrange $device 0 1]
+    }
+    set top [row $x $y $gap $cells]
+    channel ${name}_above [expr {$top + 1.2}] 1 $above
+
+    foreach device $devices {
+        set pins [lassign $device key inst fingers]
+        if {$key ne "gap"} {
+            mos $inst $fingers ${name}_below ${name}_above {*}$pins
+        }
+    }
+    return [expr {$top + 1.2 + [llength $above]}]
 }
 
 # strips side by side, joined head to head, first strip's bottom head first

@@ -8,35 +8,39 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # Devices
 
-set cell(ls_n) [nmos 4 0.45]
-set cell(ls_p) [pmos 1 0.45]
-set cell(rail) [pmos 10 0.45 20]
-set cell(switch_n) [nmos 1 0.45]
-set cell(mirror) [pmos 10 1]
-set cell(unit) [pmos 20 1]
-set cell(ref) [pmos 20 1 10]
-set cell(vcas) [pmos 20 1 4]
-set cell(rep) [pmos 20 1 2]
-set cell(sense) [pmos 10 1]
-set cell(pull) [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.3 l 20 guard 0 viagate 0]
-set cell(startoff) [nmos 0.5 0.45]
-set cell(kick) [pmos 4 0.45]
-set cell(vsw) [pmos 10 0.45 10]
-set cell(vgen) [nmos 4 2]
-set cell(hold_p) [pmos 0.5 0.45]
-set cell(hold_n) [nmos 0.5 0.45]
-set cell(det_mirror) [nmos 10 2]
-set cell(det) [nmos 2 0.45]
-set cell(r_ptat) [poly_res rppd 1 10.1]
-set cell(r_m) [poly_res rppd 0.5 24]
-set cell(r_ref) [poly_res rppd 2 1.72]
-set cell(r_b) [poly_res rppd 1 7.4]
-set cell(r_v) [poly_res rppd 1 2]
-set cell(r_rep) [poly_res rppd 1 28.7]
-set cell(r_hold1) [poly_res rhigh 0.5 28.4]
-set cell(r_hold2) [poly_res rhigh 0.5 24]
-set cell(c_rail) [magic::gencell_makecell sg13g2::cap_cmim w 15 l 15]
-set cell(c_ref) [magic::gencell_makecell sg13g2::cap_cmim w 30 l 30]
+foreach {key make} {
+    ls_n {nmos 4 0.45}
+    ls_p {pmos 1 0.45}
+    rail {pmos 10 0.45 20}
+    switch_n {nmos 1 0.45}
+    mirror {pmos 10 1}
+    unit {pmos 20 1}
+    ref {pmos 20 1 10}
+    vcas {pmos 20 1 4}
+    rep {pmos 20 1 2}
+    sense {pmos 10 1}
+    pull {magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.3 l 20 guard 0 viagate 0}
+    startoff {nmos 0.5 0.45}
+    kick {pmos 4 0.45}
+    vsw {pmos 10 0.45 10}
+    vgen {nmos 4 2}
+    hold_p {pmos 0.5 0.45}
+    hold_n {nmos 0.5 0.45}
+    det_mirror {nmos 10 2}
+    det {nmos 2 0.45}
+    r_ptat {poly_res rppd 1 10.1}
+    r_m {poly_res rppd 0.5 24}
+    r_ref {poly_res rppd 2 1.72}
+    r_b {poly_res rppd 1 7.4}
+    r_v {poly_res rppd 1 2}
+    r_rep {poly_res rppd 1 28.7}
+    r_hold1 {poly_res rhigh 0.5 28.4}
+    r_hold2 {poly_res rhigh 0.5 24}
+    c_rail {magic::gencell_makecell sg13g2::cap_cmim w 15 l 15}
+    c_ref {magic::gencell_makecell sg13g2::cap_cmim w 30 l 30}
+} {
+    set cell($key) [{*}$make]
+}
 
 load lna_bias -force
 box values 0 0 0 0
@@ -50,13 +54,7 @@ set nets {vcc vss pd_lv pd_lv_b bias vcas idet bias_sense loop_out loop_in
     pd_hv pd_hv_b rail gate ptat_e start ref ref_b ref_e vcas_top vcas_g
     hold_top hold_bot det_n det_c}
 set ports {vcc vss pd_lv pd_lv_b bias vcas idet bias_sense loop_out loop_in}
-set index 0
-foreach net $nets {
-    set trunk($net) [expr {1.0 + $index * 1.2}]
-    incr index
-}
-set left [expr {$trunk([lindex $nets end]) + 3.0}]
-
+set left [bus $nets 1.2]
 
 # Row 1: npn array with Q_a in the middle of eight Q_b, and Q_ref
 # A cell's centre sits 3.28 um right of and 3.26 um above its Magic corner.
@@ -92,11 +90,8 @@ proc npn_wires {name collector base} {
     global centre npn_row
     lassign $centre($name) x y
     set row $npn_row($name)
-    foreach {dx dy chan net} [list 0.5 1.23 array[expr {$row + 1}] $collector -0.5 -1.24 array$row $base] {
-        pad metal1 [expr {$x + $dx}] [expr {$y + $dy}] 0.44
-        pad via1 [expr {$x + $dx}] [expr {$y + $dy}] 0.3
-        drop [expr {$x + $dx}] [expr {$y + $dy}] $chan $net
-    }
+    tap [expr {$x + 0.5}] [expr {$y + 1.23}] array[expr {$row + 1}] $collector
+    tap [expr {$x - 0.5}] [expr {$y - 1.24}] array$row $base
 }
 foreach name {Q_b1 Q_b2 Q_b3 Q_b4 Q_b5 Q_b6 Q_b7 Q_b8} {
     npn_wires $name gate loop_in
@@ -168,27 +163,23 @@ terminal R_hold2_11/R1 res_above hold_bot
 
 # Row 3: NMOS, the start-up pair apart at the right
 
-set below {vss pd_hv_b pd_hv rail hold_bot vcas_g vcas det_n det_c idet start}
-set y_n [expr {$cursor + 2.2 + [llength $below]}]
-channel n_below [expr {$y_n - 1.2}] -1 $below
-set n_top [row [expr {$left + 2.0}] $y_n 2.0 {
-    ls_n M_ls1 ls_n M_ls2 switch_n M_railoff hold_n M_hold2
-    vgen M_vd vgen M_vs det_mirror M_in_d det_mirror M_in_m det M_det
-    gap 8.0 pull M_pull startoff M_startoff}]
-set above {pd_lv pd_lv_b pd_hv vcas_g det_n pd_hv_b}
-channel n_above [expr {$n_top + 1.2}] 1 $above
-set cursor [expr {$n_top + 1.2 + [llength $above]}]
-
-mos M_ls1 1 n_below n_above pd_hv_b pd_lv vss
-mos M_ls2 1 n_below n_above pd_hv pd_lv_b vss
-mos M_railoff 1 n_below n_above rail pd_hv vss
-mos M_hold2 1 n_below n_above hold_bot pd_hv vss
-mos M_vd 1 n_below n_above vcas_g vcas_g vss
-mos M_vs 1 n_below n_above vcas vcas_g vss
-mos M_in_d 1 n_below n_above det_n det_n vss
-mos M_in_m 1 n_below n_above det_c det_n vss
-mos M_det 1 n_below n_above idet pd_hv_b det_c 0
-mos M_pull 1 n_below n_above start pd_hv_b vss 0
+set x [expr {$left + 2.0}]
+set cursor [mos_row n $x $cursor 2.0 \
+    {vss pd_hv_b pd_hv rail hold_bot vcas_g vcas det_n det_c idet start} \
+    {pd_lv pd_lv_b pd_hv vcas_g det_n pd_hv_b} {
+    {ls_n M_ls1 1 pd_hv_b pd_lv vss}
+    {ls_n M_ls2 1 pd_hv pd_lv_b vss}
+    {switch_n M_railoff 1 rail pd_hv vss}
+    {hold_n M_hold2 1 hold_bot pd_hv vss}
+    {vgen M_vd 1 vcas_g vcas_g vss}
+    {vgen M_vs 1 vcas vcas_g vss}
+    {det_mirror M_in_d 1 det_n det_n vss}
+    {det_mirror M_in_m 1 det_c det_n vss}
+    {det M_det 1 idet pd_hv_b det_c 0}
+    {gap 8.0}
+    {pull M_pull 1 start pd_hv_b vss 0}
+    {startoff M_startoff 1 start pd_hv vss}
+}]
 
 # M_pull's narrow drain and source need more metal1 than their contacts give,
 # and it has no ring, so that metal can grow outwards
@@ -196,50 +187,38 @@ foreach {side outward} {D -0.45 S 0.45} {
     lassign [spot M_pull/$side] x y
     rect metal1 $x [expr {$y - 0.105}] [expr {$x + $outward}] [expr {$y + 0.105}]
 }
-mos M_startoff 1 n_below n_above start pd_hv vss
 
 # Row 4: PMOS mirror on rail, M_a and M_b as A B B A between dummies
 
-set below {rail loop_out gate det_n bias_sense vcas_g ref start}
-set y_m [expr {$cursor + 2.2 + [llength $below]}]
-channel m_below [expr {$y_m - 1.2}] -1 $below
-set m_top [row [expr {$left + 2.0}] $y_m 3.0 {
-    mirror M_dummy1 mirror M_a1 mirror M_b1 mirror M_b2 mirror M_a2 mirror M_dummy2
-    unit M_ip rep M_rep vcas M_vcas ref M_ref
-    gap 8.0 sense M_sense kick M_kick}]
-set above {gate start rail}
-channel m_above [expr {$m_top + 1.2}] 1 $above
-set cursor [expr {$m_top + 1.2 + [llength $above]}]
-
-mos M_dummy1 1 m_below m_above rail rail rail
-mos M_a1 1 m_below m_above loop_out gate rail
-mos M_b1 1 m_below m_above gate gate rail
-mos M_b2 1 m_below m_above gate gate rail
-mos M_a2 1 m_below m_above loop_out gate rail
-mos M_dummy2 1 m_below m_above rail rail rail
-mos M_ip 1 m_below m_above det_n gate rail
-mos M_rep 2 m_below m_above bias_sense gate rail
-mos M_vcas 4 m_below m_above vcas_g gate rail
-mos M_ref 10 m_below m_above ref gate rail
-mos M_sense 1 m_below m_above start gate rail
-mos M_kick 1 m_below m_above loop_out start rail
+set x [expr {$left + 2.0}]
+set cursor [mos_row m $x $cursor 3.0 \
+    {rail loop_out gate det_n bias_sense vcas_g ref start} {gate start rail} {
+    {mirror M_dummy1 1 rail rail rail}
+    {mirror M_a1 1 loop_out gate rail}
+    {mirror M_b1 1 gate gate rail}
+    {mirror M_b2 1 gate gate rail}
+    {mirror M_a2 1 loop_out gate rail}
+    {mirror M_dummy2 1 rail rail rail}
+    {unit M_ip 1 det_n gate rail}
+    {rep M_rep 2 bias_sense gate rail}
+    {vcas M_vcas 4 vcas_g gate rail}
+    {ref M_ref 10 ref gate rail}
+    {gap 8.0}
+    {sense M_sense 1 start gate rail}
+    {kick M_kick 1 loop_out start rail}
+}]
 
 # Row 5: PMOS switches on vcc
 
-set below {vcc pd_hv_b pd_hv rail vcas_top hold_top}
-set y_p [expr {$cursor + 2.2 + [llength $below]}]
-channel p_below [expr {$y_p - 1.2}] -1 $below
-set p_top [row [expr {$left + 2.0}] $y_p 3.0 {
-    ls_p M_ls3 ls_p M_ls4 rail M_rail vsw M_vsw hold_p M_hold1}]
-set above {pd_hv pd_hv_b}
-channel p_above [expr {$p_top + 1.2}] 1 $above
-set cursor [expr {$p_top + 1.2 + [llength $above]}]
-
-mos M_ls3 1 p_below p_above pd_hv_b pd_hv vcc
-mos M_ls4 1 p_below p_above pd_hv pd_hv_b vcc
-mos M_rail 20 p_below p_above rail pd_hv vcc
-mos M_vsw 10 p_below p_above vcas_top pd_hv vcc
-mos M_hold1 1 p_below p_above hold_top pd_hv_b vcc
+set x [expr {$left + 2.0}]
+set cursor [mos_row p $x $cursor 3.0 \
+    {vcc pd_hv_b pd_hv rail vcas_top hold_top} {pd_hv pd_hv_b} {
+    {ls_p M_ls3 1 pd_hv_b pd_hv vcc}
+    {ls_p M_ls4 1 pd_hv pd_hv_b vcc}
+    {rail M_rail 20 rail pd_hv vcc}
+    {vsw M_vsw 10 vcas_top pd_hv vcc}
+    {hold_p M_hold1 1 hold_top pd_hv_b vcc}
+}]
 
 # Row 6: MIM capacitors, top plates up through TopMetal1, bottom plates on metal5
 # C_rail's lines pass above C_ref, so that no metal5 line crosses a plate.

@@ -30,12 +30,7 @@ box values 0 0 0 0
 # input, mid and tank trunks from coupling.
 set nets {in vss bias vcc emit pd_lv esense vcas mid feed tank osh out det_rf pd_gate}
 set ports {in bias emit esense mid vcas tank out det_rf vss vcc pd_lv feed}
-set index 0
-foreach net $nets {
-    set trunk($net) [expr {1.0 + $index * 2.0}]
-    incr index
-}
-set left [expr {$trunk([lindex $nets end]) + 3.0}]
+set left [bus $nets 2.0]
 
 # Row 1: D_in, then Q2, Q1, Q2b, then the clamps
 # The Nx 10 cell has its first emitter 3.28 um right of and 3.26 um above its
@@ -58,11 +53,8 @@ proc npn10 {name x collector base emitter} {
         via 2 $xe $ey
         if {$k < 9} {
             set xm [expr {$xe + 0.925}]
-            foreach {dy chan net} [list 1.23 row_above $collector -1.24 row_below $base] {
-                pad metal1 $xm [expr {$ey + $dy}] 0.44
-                pad via1 $xm [expr {$ey + $dy}] 0.3
-                drop $xm [expr {$ey + $dy}] $chan $net
-            }
+            tap $xm [expr {$ey + 1.23}] row_above $collector
+            tap $xm [expr {$ey - 1.24}] row_below $base
         }
     }
     hwire metal3 $ey [expr {$e0 - 0.22}] [expr {$e0 + 16.87}] 0.6
@@ -79,11 +71,8 @@ proc npn10 {name x collector base emitter} {
 set x [expr {$left + 2.0}]
 place npn13G2 D_in $x $y_row
 set xc [expr {$x + 3.28}]
-foreach {dx dy chan net} [list 0.5 1.23 row_above bias -0.5 -1.24 row_below emit] {
-    pad metal1 [expr {$xc + $dx}] [expr {$ey + $dy}] 0.44
-    pad via1 [expr {$xc + $dx}] [expr {$ey + $dy}] 0.3
-    drop [expr {$xc + $dx}] [expr {$ey + $dy}] $chan $net
-}
+tap [expr {$xc + 0.5}] [expr {$ey + 1.23}] row_above bias
+tap [expr {$xc - 0.5}] [expr {$ey - 1.24}] row_below emit
 via 2 $xc $ey
 via 3 $xc $ey
 vwire metal4 $xc $ey $track(row_above,emit) 0.6
@@ -132,14 +121,9 @@ terminal R_pdg/R2 res_below pd_gate
 
 # Row 3: power-down switch on in
 
-set below {in vss}
-set y_n [expr {$cursor + 2.2 + [llength $below]}]
-channel n_below [expr {$y_n - 1.2}] -1 $below
-set n_top [row [expr {$left + 2.0}] $y_n 2.0 {m_pd M_pd}]
-set above {pd_gate}
-channel n_above [expr {$n_top + 1.2}] 1 $above
-set cursor [expr {$n_top + 1.2 + [llength $above]}]
-mos M_pd 10 n_below n_above in pd_gate vss
+set cursor [mos_row n [expr {$left + 2.0}] $cursor 2.0 {in vss} {pd_gate} {
+    {m_pd M_pd 10 in pd_gate vss}
+}]
 
 # Row 4: MIM capacitors, top plates up through TopMetal1, bottom plates on metal5
 # Each cap's two metal5 lines lie above those of the caps to its left, so that
