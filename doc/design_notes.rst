@@ -791,6 +791,44 @@ ss_hot, leaving 0.43 dB of margin on s11 there. Most of the loss comes from the
 long Metal3 tracks and Metal4 trunks that carry the RF nets to the bus at the
 left. Direct wiring of in, bias, emit, tank and out is the next step.
 
+Drawn core: direct input wiring
+-------------------------------
+
+The input nets ``in``, ``bias`` and ``emit`` no longer run to trunks at the
+left. C_in, C_be and D_in now sit directly under Q1, and M_pd sits to the left of
+C_in, so the row holds only Q2, Q1, Q2b and the two clamps. Q1's base track drops
+on Metal5 into C_in's lower plate under Q1's second and third emitters, and
+C_be's upper plate reaches the same Metal5 bar over TopMetal1. Two Metal4 risers
+take Q1's emitter strap down to C_be's lower plate and on to D_in's emitter,
+whose base is joined to it on Metal2. M_pd's drains go up to C_in's upper plate
+on TopMetal1. The three ports are labelled where the nets are wired, and every
+other net keeps its trunk.
+
+``signoff run signoff/lna_core.toml`` gave DRC clean and LVS matched (25 devices
+and 13 ports), with an area of 28,894 um² (35,271 before) and 498 fF of
+extracted wiring capacitance (654 fF before). ``core_s21`` reads 12.91 dB at
+ss_hot, its worst corner, against 12.08 dB before. ``signoff run
+signoff/lna_bias.toml`` still passes, and the bias GDS is unchanged.
+
+The ``sp`` and ``noise`` benches of ``signoff/despike_lna.toml``, with the core
+and bias extracted and the coils unchanged (``signoff sim`` at each corner):
+
+======= ============= ============= ============ ============ ============
+corner  layout        S21 dB        S11 dB       NF dB        peak GHz
+======= ============= ============= ============ ============ ============
+tt      trunks        12.97         -9.47        2.93         9.65
+tt      direct input  13.46         -12.60       2.51         9.85
+ss_hot  trunks        11.57         -8.43        4.01         9.25
+ss_hot  direct input  12.46         -11.32       3.47         9.45
+======= ============= ============= ============ ============ ============
+
+The trunks rows are the layout of commit 75f3091. Every figure improves at both
+corners, so the change is kept. The peak of S21 moves up by 0.2 GHz at both
+corners, which widens the peak gap at tt from 0.04 to 0.30 dB. S22 at tt goes
+from -9.3 to -7.0 dB, and it has no row. The other benches (``iip3``, ``strike``, ``startup``, ``soa`` and the
+self-test) were not run with this layout, and the coils were not retuned for
+it. The ``tank`` and ``out`` nets still run on their trunks.
+
 Crossings of the ranges
 -----------------------
 

@@ -228,7 +228,15 @@ proc series {key name count x y step} {
     return [expr {$x + $count * $step}]
 }
 
+# a port label on a small box of the given metal at x,y
+proc port_label {net layer x y} {
+    box values [snap [expr {$x - 0.1}]] [snap [expr {$y - 0.1}]] \
+        [snap [expr {$x + 0.1}]] [snap [expr {$y + 0.1}]]
+    label $net c $layer
+}
+
 # metal3 tracks to their metal4 trunks, and the port labels on the trunks' top ends
+# A net with no trunk keeps its tracks local, between its own drops.
 proc trunks {nets ports top_edge} {
     global track span trunk attach
 
@@ -236,6 +244,10 @@ proc trunks {nets ports top_edge} {
         lassign [split $key ,] chan net
         set y $track($chan,$net)
         set x_end [expr {[tcl::mathfunc::max {*}$span($key)] + 0.22}]
+        if {![info exists trunk($net)]} {
+            hwire metal3 $y [expr {[tcl::mathfunc::min {*}$span($key)] - 0.22}] $x_end 0.4
+            continue
+        }
         hwire metal3 $y [expr {$trunk($net) - 0.22}] $x_end 0.4
         via 3 $trunk($net) $y
         lappend attach($net) $y
