@@ -42,6 +42,37 @@ proc via {level x y} {
     pad via$level $x $y 0.3
 }
 
+# cuts from metal N up to metal M at x,y
+proc stack {from to x y} {
+    for {set level $from} {$level < $to} {incr level} {
+        via $level $x $y
+    }
+}
+
+# a metal5 line from x to the net's trunk at height y
+proc to_trunk {net y x {width 1.0}} {
+    global trunk attach
+    hwire metal5 $y $trunk($net) $x $width
+    via 4 $trunk($net) $y
+    lappend attach($net) $y
+}
+
+# a MIM's upper plate up through TopMetal1 to metal5 at y_line, and on to the trunk
+proc top_plate {bounds y_line net} {
+    lassign $bounds x1 y1 x2 y2
+    set x_mid [expr {($x1 + $x2) / 2.0}]
+    vwire metal6 $x_mid [expr {($y1 + $y2) / 2.0}] [expr {$y_line + 1.0}] 2.0
+    via 5 $x_mid $y_line
+    to_trunk $net $y_line $x_mid
+}
+
+# a MIM's lower plate up on metal5 by its left edge to y_line, and on to the trunk
+proc bottom_plate {bounds width y_line net} {
+    lassign $bounds x1 y1 x2 y2
+    vwire metal5 [expr {$x1 + $width}] $y2 $y_line $width
+    to_trunk $net $y_line [expr {$x1 + 1.5 * $width}]
+}
+
 # lower-left corner of a label, as {x y}
 proc spot {name} {
     box values -1000 -1000 -1000 -1000
@@ -65,15 +96,16 @@ proc place {cell name x y} {
 
 # Devices
 
-proc pmos {w l {fingers 1}} {
-    return [magic::gencell_makecell sg13g2::sg13_hv_pmos w $w l $l nf $fingers \
+proc hv_mos {type w l fingers} {
+    return [magic::gencell_makecell sg13g2::sg13_hv_$type w $w l $l nf $fingers \
         guard 1 conn_gates 1 viagate 0 \
         viasrc 50 viadrn 50]
 }
+proc pmos {w l {fingers 1}} {
+    return [hv_mos pmos $w $l $fingers]
+}
 proc nmos {w l {fingers 1}} {
-    return [magic::gencell_makecell sg13g2::sg13_hv_nmos w $w l $l nf $fingers \
-        guard 1 conn_gates 1 viagate 0 \
-        viasrc 50 viadrn 50]
+    return [hv_mos nmos $w $l $fingers]
 }
 proc poly_res {kind w l} {
     return [magic::gencell_makecell sg13g2::$kind w $w l $l bar 0 guard 0]
@@ -271,4 +303,13 @@ proc trunks {nets ports top_edge} {
             [snap [expr {$x + 0.1}]] [snap [expr {$top_edge - 0.3}]]
         label $net c metal4
     }
+}
+
+# the trunks, then the cell's GDS
+proc finish {nets ports top_edge out} {
+    trunks $nets $ports $top_edge
+    select top cell
+    puts "BOUNDS [box values]"
+    gds write $out
+    quit -noprompt
 }

@@ -95,9 +95,7 @@ proc npn_wires {name collector base} {
 }
 foreach name {Q_b1 Q_b2 Q_b3 Q_b4 Q_b5 Q_b6 Q_b7 Q_b8} {
     npn_wires $name gate loop_in
-    lassign $centre($name) x y
-    via 2 $x $y
-    via 3 $x $y
+    stack 2 4 {*}$centre($name)
 }
 npn_wires Q_a loop_out loop_out
 npn_wires Q_ref ref ref_b
@@ -114,12 +112,8 @@ land [expr {$x_low + 2.0}] array0 ptat_e
 
 # Q_a emitter to vss on metal5, over the ring
 lassign $centre(Q_a) x y
-via 2 $x $y
-via 3 $x $y
-via 4 $x $y
-hwire metal5 $y $trunk(vss) $x 0.6
-via 4 $trunk(vss) $y
-lappend attach(vss) $y
+stack 2 5 $x $y
+to_trunk vss $y $x 0.6
 
 # Q_ref emitter down to its track
 lassign $centre(Q_ref) x y
@@ -224,42 +218,16 @@ set cursor [mos_row p $x $cursor 3.0 \
 # C_rail's lines pass above C_ref, so that no metal5 line crosses a plate.
 
 set y_c [expr {$cursor + 2.0}]
-lassign [place $cell(c_ref) C_ref [expr {$left + 2.0}] $y_c] x1 y1 x2 y2
-set ref_top $y2
-set x_mid [expr {($x1 + $x2) / 2.0}]
-set y_mid [expr {($y1 + $y2) / 2.0}]
-hwire metal5 $y_mid $trunk(vss) $x1 2.0
-via 4 $trunk(vss) $y_mid
-lappend attach(vss) $y_mid
-set y_line [expr {$y2 + 2.5}]
-vwire metal6 $x_mid $y_mid [expr {$y_line + 1.0}] 2.0
-via 5 $x_mid $y_line
-hwire metal5 $y_line $trunk(ref) $x_mid 1.0
-via 4 $trunk(ref) $y_line
-lappend attach(ref) $y_line
+set bounds [place $cell(c_ref) C_ref [expr {$left + 2.0}] $y_c]
+lassign $bounds x1 y1 x2 ref_top
+to_trunk vss [expr {($y1 + $ref_top) / 2.0}] $x1 2.0
+top_plate $bounds [expr {$ref_top + 2.5}] ref
 
-lassign [place $cell(c_rail) C_rail [expr {$x2 + 4.0}] $y_c] x1 y1 x2 y2
-set x_mid [expr {($x1 + $x2) / 2.0}]
-set y_mid [expr {($y1 + $y2) / 2.0}]
-set y_line [expr {$ref_top + 8.0}]
-vwire metal6 $x_mid $y_mid [expr {$y_line + 1.0}] 2.0
-via 5 $x_mid $y_line
-hwire metal5 $y_line $trunk(rail) $x_mid 1.0
-via 4 $trunk(rail) $y_line
-lappend attach(rail) $y_line
-set y_line [expr {$ref_top + 5.0}]
-vwire metal5 [expr {$x1 + 2.0}] $y2 $y_line 2.0
-hwire metal5 $y_line $trunk(vss) [expr {$x1 + 3.0}] 1.0
-via 4 $trunk(vss) $y_line
-lappend attach(vss) $y_line
+set bounds [place $cell(c_rail) C_rail [expr {$x2 + 4.0}] $y_c]
+top_plate $bounds [expr {$ref_top + 8.0}] rail
+bottom_plate $bounds 2.0 [expr {$ref_top + 5.0}] vss
 set top_edge [expr {$ref_top + 10.0}]
 
-# Tracks, trunks and port labels
+# Tracks, trunks and port labels, then the GDS
 
-trunks $nets $ports $top_edge
-
-select top cell
-puts "BOUNDS [box values]"
-
-gds write $out
-quit -noprompt
+finish $nets $ports $top_edge $out

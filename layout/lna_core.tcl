@@ -96,8 +96,7 @@ lassign [place $cell(c_be) C_be [expr {$in_x2 + 3.0}] [expr {$block_top - 11.2}]
 set y_bias $track(row_below,bias)
 foreach k {1 2} {
     set xe [expr {$e0 + $k * 1.85}]
-    via 3 $xe $y_bias
-    via 4 $xe $y_bias
+    stack 3 5 $xe $y_bias
     lappend span(row_below,bias) $xe
 }
 rect metal5 [expr {$e0 + 1.35}] [expr {$in_y2 - 0.5}] [expr {$e0 + 4.2}] [expr {$y_bias + 0.5}]
@@ -132,8 +131,7 @@ pad metal1 [expr {$xc - 0.5}] [expr {$yc - 1.24}] 0.44
 pad via1 [expr {$xc - 0.5}] [expr {$yc - 1.24}] 0.3
 rect metal2 [expr {$xc - 0.72}] [expr {$yc - 1.46}] [expr {$xc - 0.28}] [expr {$yc + 0.22}]
 rect metal2 [expr {$xc - 0.72}] [expr {$yc - 0.22}] [expr {$xc + 0.22}] [expr {$yc + 0.22}]
-via 2 $xc $yc
-via 3 $xc $yc
+stack 2 4 $xc $yc
 
 # M_pd at the left of C_in, its drains up to C_in's upper plate on TopMetal1
 place $cell(m_pd) M_pd [expr {$in_x1 - 4.0 - 9.78}] [expr {$block_top - 11.64}]
@@ -141,9 +139,7 @@ channel input_below [expr {$block_top - 11.64 - 1.2}] -1 {in vss}
 mos M_pd 10 input_below input_above in pd_gate vss
 set x_stack [expr {$in_x1 - 1.5}]
 set y_in $track(input_below,in)
-via 3 $x_stack $y_in
-via 4 $x_stack $y_in
-via 5 $x_stack $y_in
+stack 3 6 $x_stack $y_in
 lappend span(input_below,in) $x_stack
 hwire metal6 $y_in $x_stack [expr {($in_x1 + $in_x2) / 2.0}] 2.0
 port_label in metal6 $x_stack $y_in
@@ -201,38 +197,23 @@ set x [expr {$left + 2.0}]
 set placed {}
 foreach {key name top bottom} $caps {
     lassign [place $cell($key) $name $x $y_c] x1 y1 x2 y2
-    lappend placed [list $x1 $y1 $x2 $y2 $top $bottom]
+    lappend placed [list [list $x1 $y1 $x2 $y2] $top $bottom]
     set x [expr {$x2 + 4.0}]
 }
 set caps_top $y_c
 foreach item $placed {
-    set caps_top [expr {max($caps_top, [lindex $item 3])}]
+    set caps_top [expr {max($caps_top, [lindex $item 0 3])}]
 }
 set y_line [expr {$caps_top + 3.0}]
 foreach item $placed {
-    lassign $item x1 y1 x2 y2 top bottom
-    vwire metal5 [expr {$x1 + 1.0}] $y2 [expr {$y_line + 0.5}] 1.0
-    hwire metal5 $y_line $trunk($bottom) [expr {$x1 + 1.5}] 1.0
-    via 4 $trunk($bottom) $y_line
-    lappend attach($bottom) $y_line
+    lassign $item bounds top bottom
+    bottom_plate $bounds 1.0 $y_line $bottom
     set y_line [expr {$y_line + 1.5}]
-    set x_mid [expr {($x1 + $x2) / 2.0}]
-    set y_mid [expr {($y1 + $y2) / 2.0}]
-    vwire metal6 $x_mid $y_mid [expr {$y_line + 1.0}] 2.0
-    via 5 $x_mid $y_line
-    hwire metal5 $y_line $trunk($top) $x_mid 1.0
-    via 4 $trunk($top) $y_line
-    lappend attach($top) $y_line
+    top_plate $bounds $y_line $top
     set y_line [expr {$y_line + 2.5}]
 }
 set top_edge [expr {$y_line + 2.0}]
 
-# Tracks, trunks and port labels
+# Tracks, trunks and port labels, then the GDS
 
-trunks $nets $ports $top_edge
-
-select top cell
-puts "BOUNDS [box values]"
-
-gds write $out
-quit -noprompt
+finish $nets $ports $top_edge $out
