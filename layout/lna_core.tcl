@@ -196,9 +196,9 @@ set y_c [expr {$cursor + 2.0}]
 set x [expr {$left + 2.0}]
 set placed {}
 foreach {key name top bottom} $caps {
-    lassign [place $cell($key) $name $x $y_c] x1 y1 x2 y2
-    lappend placed [list [list $x1 $y1 $x2 $y2] $top $bottom]
-    set x [expr {$x2 + 4.0}]
+    set bounds [place $cell($key) $name $x $y_c]
+    lappend placed [list $bounds $top $bottom]
+    set x [expr {[lindex $bounds 2] + 4.0}]
 }
 set caps_top $y_c
 foreach item $placed {
