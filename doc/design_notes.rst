@@ -825,9 +825,28 @@ ss_hot  direct input  12.46         -11.32       3.47         9.45
 The trunks rows are the layout of commit 75f3091. Every figure improves at both
 corners, so the change is kept. The peak of S21 moves up by 0.2 GHz at both
 corners, which widens the peak gap at tt from 0.04 to 0.30 dB. S22 at tt goes
-from -9.3 to -7.0 dB, and it has no row. The other benches (``iip3``, ``strike``, ``startup``, ``soa`` and the
-self-test) were not run with this layout, and the coils were not retuned for
-it. The ``tank`` and ``out`` nets still run on their trunks.
+from -9.3 to -7.0 dB, and it has no row.
+
+Four more benches were run at tt alone on both layouts, ``soa`` at 1.89 V as in
+every run:
+
+=========================== ======= ============
+figure                      trunks  direct input
+=========================== ======= ============
+iip3 (dBm)                  -1.15   -1.52
+strike recovery (ns)        0.225   0.216
+start-up (ns)               73.3    73.2
+soa_veb_reverse (V)         0.681   0.682
+soa_vce (V)                 1.450   1.469
+soa_vcb_reverse (V)         1.497   1.437
+soa_lv_mos (V)              1.356   1.351
+=========================== ======= ============
+
+The IIP3 falls by 0.4 dB with the 0.4 dB of extra gain. The ``soa`` bench at
+ff_hot gave 0.686 V of reverse V_EB with the direct input, the same as the
+whole CI run with the trunks. The other corners of these benches and the
+self-test were not run with this layout, and the coils were not retuned for it.
+The ``tank`` and ``out`` nets still run on their trunks.
 
 Crossings of the ranges
 -----------------------
