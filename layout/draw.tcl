@@ -42,6 +42,37 @@ proc via {level x y} {
     pad via$level $x $y 0.3
 }
 
+# cuts from metal N up to metal M at x,y
+proc stack {from to x y} {
+    for {set level $from} {$level < $to} {incr level} {
+        via $level $x $y
+    }
+}
+
+# a metal5 line from x to the net's trunk at height y
+proc to_trunk {net y x {width 1.0}} {
+    global trunk attach
+    hwire metal5 $y $trunk($net) $x $width
+    via 4 $trunk($net) $y
+    lappend attach($net) $y
+}
+
+# a MIM's upper plate up through TopMetal1 to metal5 at y_line, and on to the trunk
+proc top_plate {bounds y_line net} {
+    lassign $bounds x1 y1 x2 y2
+    set x_mid [expr {($x1 + $x2) / 2.0}]
+    vwire metal6 $x_mid [expr {($y1 + $y2) / 2.0}] [expr {$y_line + 1.0}] 2.0
+    via 5 $x_mid $y_line
+    to_trunk $net $y_line $x_mid
+}
+
+# a MIM's lower plate up on metal5 by its left edge to y_line, and on to the trunk
+proc bottom_plate {bounds width y_line net} {
+    lassign $bounds x1 y1 x2 y2
+    vwire metal5 [expr {$x1 + $width}] $y2 $y_line $width
+    to_trunk $net $y_line [expr {$x1 + 1.5 * $width}]
+}
+
 # lower-left corner of a label, as {x y}
 proc spot {name} {
     box values -1000 -1000 -1000 -1000
@@ -65,18 +96,31 @@ proc place {cell name x y} {
 
 # Devices
 
-proc pmos {w l {fingers 1}} {
-    return [magic::gencell_makecell sg13g2::sg13_hv_pmos w $w l $l nf $fingers \
+proc hv_mos {type w l fingers} {
+    return [magic::gencell_makecell sg13g2::sg13_hv_$type w $w l $l nf $fingers \
         guard 1 conn_gates 1 viagate 0 \
         viasrc 50 viadrn 50]
 }
+proc pmos {w l {fingers 1}} {
+    return [hv_mos pmos $w $l $fingers]
+}
 proc nmos {w l {fingers 1}} {
-    return [magic::gencell_makecell sg13g2::sg13_hv_nmos w $w l $l nf $fingers \
-        guard 1 conn_gates 1 viagate 0 \
-        viasrc 50 viadrn 50]
+    return [hv_mos nmos $w $l $fingers]
 }
 proc poly_res {kind w l} {
     return [magic::gencell_makecell sg13g2::$kind w $w l $l bar 0 guard 0]
+}
+
+# metal4 trunk positions from x = 1 um at the given pitch, returning the x
+# where the devices may start, 3 um past the last trunk
+proc bus {nets pitch} {
+    global trunk
+    set index 0
+    foreach net $nets {
+        set trunk($net) [expr {1.0 + $index * $pitch}]
+        incr index
+    }
+    return [expr {$trunk([lindex $nets end]) + 3.0}]
 }
 
 # tracks of a channel, from y0 in steps of 1 um (negative steps go down)
@@ -103,6 +147,13 @@ proc land {x chan net} {
     global track span
     via 3 $x $track($chan,$net)
     lappend span($chan,$net) $x
+}
+
+# an npn bar tapped at x,y and dropped to the net's track
+proc tap {x y chan net} {
+    pad metal1 $x $y 0.44
+    pad via1 $x $y 0.3
+    drop $x $y $chan $net
 }
 
 proc terminal {name chan net} {
@@ -168,6 +219,28 @@ proc row {x y gap cells} {
     return $top
 }
 
+# a row of MOS from x, above cursor, between the channels name_below and
+# name_above. Each device is {cell instance fingers drain gate source ?tied?}
+# or {gap width}. Returns the cursor above the upper channel.
+proc mos_row {name x cursor gap below above devices} {
+    set y [expr {$cursor + 2.2 + [llength $below]}]
+    channel ${name}_below [expr {$y - 1.2}] -1 $below
+    set cells {}
+    foreach device $devices {
+        lappend cells {*}[lrange $device 0 1]
+    }
+    set top [row $x $y $gap $cells]
+    channel ${name}_above [expr {$top + 1.2}] 1 $above
+
+    foreach device $devices {
+        set pins [lassign $device key inst fingers]
+        if {$key ne "gap"} {
+            mos $inst $fingers ${name}_below ${name}_above {*}$pins
+        }
+    }
+    return [expr {$top + 1.2 + [llength $above]}]
+}
+
 # strips side by side, joined head to head, first strip's bottom head first
 proc series {key name count x y step} {
     global cell
@@ -187,7 +260,15 @@ proc series {key name count x y step} {
     return [expr {$x + $count * $step}]
 }
 
+# a port label on a small box of the given metal at x,y
+proc port_label {net layer x y} {
+    box values [snap [expr {$x - 0.1}]] [snap [expr {$y - 0.1}]] \
+        [snap [expr {$x + 0.1}]] [snap [expr {$y + 0.1}]]
+    label $net c $layer
+}
+
 # metal3 tracks to their metal4 trunks, and the port labels on the trunks' top ends
+# A net with no trunk keeps its tracks local, between its own drops.
 proc trunks {nets ports top_edge} {
     global track span trunk attach
 
@@ -195,6 +276,10 @@ proc trunks {nets ports top_edge} {
         lassign [split $key ,] chan net
         set y $track($chan,$net)
         set x_end [expr {[tcl::mathfunc::max {*}$span($key)] + 0.22}]
+        if {![info exists trunk($net)]} {
+            hwire metal3 $y [expr {[tcl::mathfunc::min {*}$span($key)] - 0.22}] $x_end 0.4
+            continue
+        }
         hwire metal3 $y [expr {$trunk($net) - 0.22}] $x_end 0.4
         via 3 $trunk($net) $y
         lappend attach($net) $y
@@ -218,4 +303,13 @@ proc trunks {nets ports top_edge} {
             [snap [expr {$x + 0.1}]] [snap [expr {$top_edge - 0.3}]]
         label $net c metal4
     }
+}
+
+# the trunks, then the cell's GDS
+proc finish {nets ports top_edge out} {
+    trunks $nets $ports $top_edge
+    select top cell
+    puts "BOUNDS [box values]"
+    gds write $out
+    quit -noprompt
 }
