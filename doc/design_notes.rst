@@ -1063,12 +1063,14 @@ new drawing. It now replaces the wire from the lower plate of C_amp_c to ``fb``
 with a ground, and the patched netlist is identical to the one the old patch gave
 on the old sheet (``XC_amp_c amp_c vss``). The fault check itself was not run.
 
-After the redraw (sheets at a935d7a), ``signoff run signoff/lna_core.toml --only
-lvs`` and the same for ``lna_bias`` matched both drawn layouts against these
-netlists, and ``signoff sim signoff/despike_lna.toml startup --corner tt`` gave a
-start-up of 73.29 ns, with the core and the bias extracted and the other cells from
-their schematics. That is the extracted typical figure of the README. No other
-bench was run. With identical netlists the earlier figures still hold.
+After the redraw, with main merged in (5767be6, so with the rewired core and bias
+layouts), ``signoff run signoff/lna_core.toml --only lvs`` and the same for
+``lna_bias`` matched both drawn layouts against these netlists, and ``signoff sim
+signoff/despike_lna.toml startup --corner tt`` gave a start-up of 73.17 ns, with
+the core and the bias extracted and the other cells from their schematics. Before
+the merge, with the earlier layouts (a935d7a), the same bench gave 73.29 ns, the
+extracted typical figure of the README. No other bench was run. With identical
+netlists the earlier figures still hold.
 
 ``make schematic-pictures`` writes a picture of each leaf,
 ``doc/lna_core_schematic.png`` and the like, 43 to 59 kB each. xschem prints the
