@@ -6,8 +6,8 @@ S {}
 E {}
 C {devices/iopin.sym} -300 -760 0 1 {name=p1 lab=vcc}
 C {devices/iopin.sym} -300 -720 0 1 {name=p2 lab=vss}
-C {devices/iopin.sym} -300 -350 0 0 {name=p3 lab=pd_lv}
-C {devices/iopin.sym} -300 -250 0 0 {name=p4 lab=pd_lv_b}
+C {devices/iopin.sym} -300 -350 0 1 {name=p3 lab=pd_lv}
+C {devices/iopin.sym} -300 -250 0 1 {name=p4 lab=pd_lv_b}
 C {devices/iopin.sym} 2400 -360 0 0 {name=p5 lab=bias}
 C {devices/iopin.sym} 2400 600 0 0 {name=p6 lab=vcas}
 C {devices/iopin.sym} 2400 900 0 0 {name=p7 lab=idet}
