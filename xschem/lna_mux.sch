@@ -377,7 +377,8 @@ N 1860 480 2060 480 {lab=lo}
 N 2060 480 2400 480 {lab=lo}
 C {lab_wire.sym} 2200 480 0 0 {name=l67 sig_type=std_logic lab=lo}
 T {bias channel: btap, hi_b and lo_b} 600 -420 0 0 0.15 0.15 {}
-T {hv gates 2/0.45 um nmos, 4/0.45 um pmos} 600 -405 0 0 0.15 0.15 {}
+T {hv gates 2/0.45 um nmos, 4/0.45 um pmos: 1.6 to 2.7 kOhm} 600 -405 0 0 0.15 0.15 {}
+T {from 0.3 to 0.6 V at tt, below the divider's 5 kOhm} 600 -390 0 0 0.15 0.15 {}
 T {detector channel: det, det_hi and det_lo} 1100 -420 0 0 0.15 0.15 {}
 T {same gates as the bias channel} 1100 -405 0 0 0.15 0.15 {}
 N 620 700 700 700 {lab=}
@@ -398,8 +399,10 @@ C {gnd.sym} 1120 870 0 0 {name=l72 lab=vss global=false}
 N 1120 780 1120 810 {lab=atest}
 C {lab_pin.sym} 1080 840 0 0 {name=l73 sig_type=std_logic lab=bs_hv_b}
 T {MN_at, MP_at 10/0.45 um: atest follows} 420 840 0 0 0.15 0.15 {}
-T {the R_E drop with bias selected} 420 855 0 0 0.15 0.15 {}
-T {MN_atpd: atest to ground otherwise} 1160 900 0 0 0.15 0.15 {}
+T {the R_E drop with bias selected; 0.23 kOhm at} 420 855 0 0 0.15 0.15 {}
+T {15 mV, 0.02% of a 1 MOhm meter} 420 870 0 0 0.15 0.15 {}
+T {MN_atpd 1/0.45 um: atest to ground otherwise,} 1160 900 0 0 0.15 0.15 {}
+T {only against leakage} 1160 915 0 0 0.15 0.15 {}
 C {gnd.sym} 1560 840 0 0 {name=l74 lab=vss global=false}
 T {C_w4 20 fF: wire load estimate, to the pad} 1580 860 0 0 0.15 0.15 {}
 N 1660 -60 1660 -30 {lab=}
