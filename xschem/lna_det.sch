@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Diode power detector: an RF preamplifier, emitter followers on a PTAT current, and taps that give the window edges as fractions of the reference level} -300 -200 0 0 0.3 0.3 {}
+T {Diode power detector: an RF preamplifier, emitter followers on a PTAT current, taps that give the window edges as fractions of the reference level, and a lift on the lower edge that falls with temperature} -300 -200 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vcc}
 C {devices/iopin.sym} -300 30 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -300 60 0 0 {name=p3 lab=vcas}
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 320 470 2 0 {name=l38 sig_type=std_logic lab=vss}
 T {1 pF: emitter at RF ground} 280 485 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 640 440 0 0 {name=R_amp_c
 w=1e-6
-l=4.35e-6
+l=6.65e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -154,7 +154,7 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 640 410 2 0 {name=l39 sig_type=std_logic lab=vamp}
 C {devices/lab_pin.sym} 640 470 2 0 {name=l40 sig_type=std_logic lab=amp_c}
-T {1.2 kOhm: gain about 3 with 30 fF on the collector} 600 485 0 0 0.15 0.15 {}
+T {1.8 kOhm for more drive; the collector node limits the gain at 9.5 GHz} 600 485 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 960 440 0 0 {name=C_amp_c
 model=cap_cmim
 w=8e-6
@@ -268,7 +268,7 @@ C {devices/lab_pin.sym} 320 910 2 0 {name=l66 sig_type=std_logic lab=vss}
 T {same filter as the RF side} 280 925 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 640 880 0 0 {name=R_fa
 w=1e-6
-l=21.27e-6
+l=22.32e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -276,7 +276,7 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 640 850 2 0 {name=l67 sig_type=std_logic lab=det_hi}
 C {devices/lab_pin.sym} 640 910 2 0 {name=l68 sig_type=std_logic lab=det_lo}
-T {det_hi is the top: 100/100} 600 925 0 0 0.15 0.15 {}
+T {33.6 units from det_hi} 600 925 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 960 880 0 0 {name=R_fb
 w=1e-6
 l=1.077e-6
@@ -287,10 +287,10 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 960 850 2 0 {name=l69 sig_type=std_logic lab=det_lo}
 C {devices/lab_pin.sym} 960 910 2 0 {name=l70 sig_type=std_logic lab=f_1}
-T {det_lo at 68/100: edges 3 and 52 percent above the quiet level} 920 925 0 0 0.15 0.15 {}
+T {det_lo at 66.4/100, then lifted by R_lo_lift} 920 925 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1280 880 0 0 {name=R_fc
 w=1e-6
-l=44.15e-6
+l=43.10e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -298,7 +298,7 @@ b=0
 m=1}
 C {devices/lab_pin.sym} 1280 850 2 0 {name=l71 sig_type=std_logic lab=f_1}
 C {devices/lab_pin.sym} 1280 910 2 0 {name=l72 sig_type=std_logic lab=vss}
-T {66 units} 1240 925 0 0 0.15 0.15 {}
+T {64.4 units} 1240 925 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 880 0 0 {name=C_lo
 model=cap_cmim
 w=8e-6
@@ -308,6 +308,33 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1600 850 2 0 {name=l73 sig_type=std_logic lab=det_lo}
 C {devices/lab_pin.sym} 1600 910 2 0 {name=l74 sig_type=std_logic lab=vss}
 T {as on det} 1560 925 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1920 660 0 0 {name=MP_lift l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1940 630 2 0 {name=l87 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1900 660 0 0 {name=l88 sig_type=std_logic lab=idet}
+C {devices/lab_pin.sym} 1940 690 2 0 {name=l89 sig_type=std_logic lab=lift}
+C {devices/lab_pin.sym} 1940 660 2 0 {name=l90 sig_type=std_logic lab=vcc}
+T {half of MP_in: 10 uA into Q_lift} 1880 705 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1920 880 0 0 {name=Q_lift
+model=npn13G2
+spiceprefix=X
+Nx=1
+le=900e-9}
+C {devices/lab_pin.sym} 1940 850 2 0 {name=l91 sig_type=std_logic lab=lift}
+C {devices/lab_pin.sym} 1900 880 0 0 {name=l92 sig_type=std_logic lab=lift}
+C {devices/lab_pin.sym} 1940 910 2 0 {name=l93 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1940 880 2 0 {name=l94 sig_type=std_logic lab=vss}
+T {diode on 10 uA, its Vbe falls with temperature} 1880 925 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1920 1100 0 0 {name=R_lo_lift
+w=0.5e-6
+l=395e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 1920 1070 2 0 {name=l95 sig_type=std_logic lab=lift}
+C {devices/lab_pin.sym} 1920 1130 2 0 {name=l96 sig_type=std_logic lab=det_lo}
+T {205 kOhm: the lift falls with temperature, so the lower edge follows the detector's response instead of the PTAT taps} 1880 1145 0 0 0.15 0.15 {}
 C {devices/capa.sym} 0 1100 0 0 {name=C_w1
 m=1
 value=5f
