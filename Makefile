@@ -152,7 +152,7 @@ endef
 sigmas: netlists
 	@for temp in $(SIGMA_TEMPS); do \
 	  for seed in $(SIGMA_SEEDS); do $(call sample,sigma_det,temp,seed) done; \
-	  for figure in pair_mv quiet_mv taps_mv det_hi_mv; do \
+	  for figure in pair_mv quiet_mv det_hi_mv; do \
 	    cat build/sigma/sigma_det_$${temp}_*/run.log | awk -v f=$$figure -v t=$$temp \
 	      '$$1 == f { n++; s += $$3; q += $$3*$$3 } END { if (n != $(words $(SIGMA_SEEDS))) exit 1; m = s/n; printf "%s C %s: mean %.3f sigma %.3f (%d seeds)\n", t, f, m, sqrt((q - n*m*m)/(n-1)), n }' || exit 1; \
 	  done; \

@@ -26,11 +26,9 @@ set num_threads=1
 op
 * pair: the RF follower against the reference follower, before the taps
 let pair_mv = (v(xrf.xdet.det_e) - v(det_hi))*1e3
-* window: det against det_lo at the comparator, pair and taps together
+* window: det against det_lo at the comparator, with the pair, the taps and the lift
 let quiet_mv = (v(det) - v(det_lo))*1e3
-* the same with the taps' nominal ratios, so the difference is the taps' own error
-let taps_mv = quiet_mv - (0.66*v(xrf.xdet.det_e) - 0.68*v(det_hi))*1e3
 let det_hi_mv = v(det_hi)*1e3
-print pair_mv quiet_mv taps_mv det_hi_mv
+print pair_mv quiet_mv det_hi_mv
 .endc
 .end
