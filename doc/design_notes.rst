@@ -576,11 +576,14 @@ Attempts, each in ``det_law`` at tt with the -30 dBm tone (27.9 mV of shift on
 2. One instance each, with the preamplifier load raised from 1.13 to 1.8 kOhm:
    34.5 mV. With 2.4 kOhm and a 12 um coupling capacitor: 39.2 mV. The
    collector node limits the gain at 9.5 GHz.
+3. A lift on ``det_lo`` that falls with temperature, with the 1.8 kOhm load of
+   the second attempt. It is in the circuit now and is described under "Lower
+   window edge on a Vbe lift".
 
-Neither was taken. Meeting both rules at 85 C needs about twice the present
-shift at ss_hot with one instance per follower, or the four-instance pair with
-its shift restored and a comparator of half the present offset sigma, and edges
-that follow the detector's own temperature law. This stays open.
+The first two were not taken. Meeting both rules at 85 C needs about twice the
+present shift at ss_hot with one instance per follower, or the four-instance pair
+with its shift restored and a comparator of half the present offset sigma, and
+edges that follow the detector's own temperature law. This stays open.
 
 Rejection step of the detector window
 -------------------------------------
@@ -597,8 +600,8 @@ margin of that sequence (``loss_margin_mv``, negative when the part is
 rejected). Its rows are ``selftest_rejects_gain_loss`` at every corner and
 ``selftest_rejects_gain_loss_mismatch`` over five seeds.
 
-The present window does not reach this. The part with 6 dB less gain is
-rejected only at ss_hot:
+The window before the lift (see "Lower window edge on a Vbe lift") did not
+reach this. The part with 6 dB less gain was rejected only at ss_hot:
 
 =========  ==========================  ====================  ======================
 corner     healthy margin at -30 dBm   ``loss_margin_mv``    ``rejected_gain_loss``
@@ -612,16 +615,154 @@ ff_hot     34.39                       8.30                  0
 
 Margins are in mV at the decision instants (``selftest`` and ``selftest_faults``
 on the schematic). Over five seeds at tt the part with 6 dB less gain passed
-every time, with ``loss_margin_mv`` from 3.27 to 7.90. Both rows are listed
-misses. The healthy sequence passes at every corner and at the five seeds
+every time, with ``loss_margin_mv`` from 3.27 to 7.90. Both rows were listed
+as misses. The healthy sequence passed at every corner and at the five seeds
 (detector margins 20.8 to 31.4 mV, gains 10.86 to 11.68 dB), and the dead
-amplifier and the bias fault are rejected at every corner and seed.
+amplifier and the bias fault were rejected at every corner and seed.
 
 The bias fault of the second sequence is now shown by the comparators' own
 decisions at its four bias samples (``bias_flagged``), in place of a tone that
 let the detector check pass, which saves about 1.7 CPU-minutes a run. A run of
 ``selftest_faults`` takes 238 to 252 CPU-seconds at the five corners and 234 to
 238 CPU-seconds at the five seeds.
+
+Lower window edge on a Vbe lift
+-------------------------------
+
+The third attempt gives the lower edge a temperature law of its own. MP_lift, a
+copy of MP_in at half its width, feeds 10 uA into the diode Q_lift, and
+R_lo_lift (205 kOhm) runs from that diode to ``det_lo``. The current through
+R_lo_lift is the diode's Vbe less the ``det_lo`` level over 205 kOhm, so the lift
+it adds to ``det_lo`` falls as the temperature rises, while the taps still rise
+with ``det_hi``. The ``det_lo`` tap moved from 68/100 to 66.4/100, just above the
+66/100 of ``det``, and the lift makes up the rest of the edge. The preamplifier
+load is 1.8 kOhm, as in the second attempt.
+
+The zero-signal edge below is the quiet ``det_lo - det`` from an operating point
+of ``lna_rf`` with no tone, with ``lna_core`` and ``lna_bias`` extracted, run by
+hand outside the benches. For the circuit before the lift it gives the
+``det_law`` figures of "Detector window against mismatch".
+
+=========  ====================  ====================
+corner     edge before (mV)      edge with lift (mV)
+=========  ====================  ====================
+tt         7.00                  12.09
+ss_cold    5.30                  14.52
+ss_hot     7.91                  10.06
+ff_cold    5.69                  14.50
+ff_hot     8.59                  9.92
+=========  ====================  ====================
+
+The lift raises the edge by 9 mV at -40 C and by 1.3 to 2.2 mV at 85 C, so the
+edge now falls with temperature, as the detector's response does.
+
+Self-test at the corners
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below are from ``signoff sim`` of ``selftest`` and
+``selftest_faults`` at one corner without mismatch, with ``lna_core`` and
+``lna_bias`` extracted and ``lna_det`` a schematic. The circuit before the lift
+was run the same way from a clean copy of the previous revision. The healthy
+margin is ``det_margin_mv`` of ``selftest`` at -30 dBm, and all margins are in
+mV.
+
+=========  ================  ====================  ========================  ========
+corner     healthy margin    ``loss_margin_mv``    ``rejected_gain_loss``    gain dB
+           before, lift      before, lift          before, lift              lift
+=========  ================  ====================  ========================  ========
+tt         18.04, 19.76      1.50, -1.04           0, 1                      12.59
+ss_cold    13.43, 8.59       0.96, -6.66           0, 1                      11.42
+ss_hot     4.89, 5.87        -4.40, -5.64          1, 1                      10.80
+ff_cold    30.32, 32.46      9.88, 6.11            0, 0                      13.49
+ff_hot     22.92, 31.49      2.39, 4.89            0, 0                      13.19
+=========  ================  ====================  ========================  ========
+
+The part with 6 dB less gain is now rejected at tt, ss_cold and ss_hot, where
+before the lift it was rejected only at ss_hot. The healthy sequence passes at
+every corner with the same gain as before (within 0.01 dB), and the dead
+amplifier and the bias fault stay rejected at every corner (``rejected`` and
+``bias_flagged`` both 1). The healthy margin at ss_hot is still under 8 mV
+(5.87 mV, against 4.89 mV before), and at ss_cold it fell from 13.43 to
+8.59 mV, because the edge rose there by 9.2 mV. With the core
+extracted, the healthy margins before the lift are 8.6 to 11.5 mV under the
+schematic figures of "Rejection step of the detector window" at every corner
+that was run, so ss_hot was already under 8 mV before this change.
+
+Over the five fixed seeds at tt (``--samples 5``) the part with 6 dB less gain is
+rejected at four. Its ``loss_margin_mv`` is -5.07, -2.04, +1.37, -1.48 and
+-4.75 mV for seeds 1 to 5, so seed 3 still passes it. The healthy sequence passes
+at every seed with detector margins of 9.95, 19.19, 22.33, 19.75 and 14.38 mV
+(gains 11.96 to 12.79 dB), and the dead amplifier and the bias fault are
+rejected at every seed. The seeds of the circuit before the lift were not rerun
+with the core extracted.
+
+Window sigmas with the lift
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sigmas`` at -40 and 85 C (schematic, typical process, the same 20 and 10
+seeds as before):
+
+=========================================================  =========  =========
+sigma (mV)                                                  -40 C      85 C
+=========================================================  =========  =========
+follower pair, RF emitter against ``det_hi``                2.42       3.77
+``det - det_lo`` with no tone (mean -14.44 and -9.88)       1.66       2.60
+comparator offset (mean -1.76 and -2.18 mV)                 1.78       1.95
+combined, detector and comparator                           2.43       3.25
+five sigmas                                                 12.2       16.2
+=========================================================  =========  =========
+
+The taps-alone figure is no longer printed, because the lift puts a third term
+on ``det_lo``. The circuit before the lift, run the same way at the previous
+revision, gives 2.41 and 3.77 mV for the pair and 1.69 and 2.64 mV for
+``det - det_lo``, and seeds 1 to 5 at -40 C give the same pair values as with
+the lift, plus a steady 2.3 to 2.6 mV. So the lift leaves the sigmas as they were, and the higher
+figures of "Detector window against mismatch" were not reproduced at this
+revision.
+
+Worked as in "Detector window against mismatch", the first rule now holds at
+-40 C and is still missed at 85 C. The edge clears the zero-signal level by
+14.5 mV at both cold corners, which is 6.0 of these sigmas (5.2 once the
+comparator's mean offset of about -2 mV is taken off), and by 10.1 and 9.9 mV
+at ss_hot and ff_hot, which is 3.1 sigmas. Against the older sigmas of that
+section (2.92 and 4.09 mV) the cold edge would be 4.97 sigmas, just short. The
+second rule is missed at both temperatures. The healthy minimum clears the edge by 8.59 mV at ss_cold
+(3.5 sigmas) and 5.87 mV at ss_hot (1.8 sigmas), against 13.3 and 9.7 sigmas at
+ff_cold and ff_hot. Both rules at once need a healthy shift of ten sigmas at the
+weakest corner, about 24 mV at -40 C and 32 mV at 85 C, and the ss corners give
+about 23 and 16 mV (healthy margin plus edge).
+
+Test pin and bias loop
+~~~~~~~~~~~~~~~~~~~~~~
+
+The detector's new mirror copies ``idet`` and draws 10 uA more from ``vcc``.
+``atest`` at tt still tracks the emitter current to 0.0004% (core 4.887 mA), and
+``biasloop`` at tt reads a loop gain of -9.52 dB with no unity crossing, both
+from ``signoff sim`` with the core and bias extracted. ``power``, ``pdcurrent``
+and ``soa`` were not rerun with the lift.
+
+What is still missed
+~~~~~~~~~~~~~~~~~~~~
+
+The ff corners still pass the part with 6 dB less gain, by 6.11 mV at ff_cold
+and 4.89 mV at ff_hot. The lift cannot reach them, because the spread that is
+left comes from the process, the gain of the core and of the detector, and not
+from the temperature law. At 85 C the edges of ss_hot and ff_hot differ by only
+0.14 mV, yet a healthy ss_hot part clears the edge by 5.87 mV and an ff_hot part
+with 6 dB less gain by 4.89 mV. Both parts give almost the same shift, so no
+edge that ignores the process can pass the first and reject the second. At -40 C
+the gap is 2.5 mV (8.59 mV for the healthy ss_cold part, 6.11 mV for ff_cold with
+6 dB less gain). A 6 dB step at every corner needs a lower edge that follows the
+detector's gain over the process as well, for example one taken from a replica
+of the preamplifier. The rows ``selftest_rejects_gain_loss`` (ff_cold and
+ff_hot) and ``selftest_rejects_gain_loss_mismatch`` (seed 3) stay listed as
+misses, and so do the two five-sigma rules (the first at 85 C, the second at
+both temperatures).
+
+We keep the lift, because it rejects the 6 dB step at three corners and four
+seeds in place of one corner and meets the first rule at -40 C. It raises the
+healthy margin at tt, ss_hot, ff_cold and ff_hot, and its cost is the ss_cold
+margin, 8.59 mV in place of 13.43 mV.
 
 Clock-gate overshoot, two more attempts
 ---------------------------------------
