@@ -741,8 +741,8 @@ extracted. ``atest`` at tt still tracks the emitter current to 0.0004% (core
 4.887 mA), and ``biasloop`` at tt reads a loop gain of -9.52 dB with no unity
 crossing. ``power`` at tt reads 0.7504 mA for the bias and detector, 8.6 uA more
 than before and under the 0.8 mA limit, and 10.22 mW in all. In power-down the
-mirror is off with the rest of the detector, and ``pdcurrent`` reads 4.12 uA at
-tt and 5.73 uA at ff_hot, as before. ``soa`` was not rerun with the lift.
+mirror is off with the rest of the detector, and ``pdcurrent`` reads 5.73 uA at
+ff_hot, as before (4.12 uA at tt). ``soa`` was not rerun with the lift.
 
 What is still missed
 ~~~~~~~~~~~~~~~~~~~~
