@@ -9,9 +9,9 @@ C {devices/iopin.sym} -400 -600 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -560 0 0 {name=p3 lab=vcas}
 C {devices/ipin.sym} -400 160 0 0 {name=p4 lab=rf}
 C {devices/iopin.sym} -400 -340 0 1 {name=p5 lab=idet}
-C {devices/opin.sym} 2400 335 0 0 {name=p6 lab=det}
-C {devices/opin.sym} 2400 -25 0 0 {name=p7 lab=det_lo}
-C {devices/opin.sym} 2400 -130 0 0 {name=p8 lab=det_hi}
+C {devices/opin.sym} 2560 335 0 0 {name=p6 lab=det}
+C {devices/opin.sym} 2560 -25 0 0 {name=p7 lab=det_lo}
+C {devices/opin.sym} 2560 -130 0 0 {name=p8 lab=det_hi}
 N -400 -640 -320 -640 {lab=}
 C {lab_pin.sym} -320 -640 0 1 {name=l1 sig_type=std_logic lab=vcc}
 N -400 -600 -320 -600 {lab=}
@@ -19,7 +19,7 @@ C {lab_pin.sym} -320 -600 0 1 {name=l2 sig_type=std_logic lab=vss}
 N -400 -560 -320 -560 {lab=}
 C {lab_pin.sym} -320 -560 0 1 {name=l3 sig_type=std_logic lab=vcas}
 T {lna_det} -400 -800 0 0 0.5 0.5 {}
-T {Diode power detector: an RF preamplifier, emitter followers on a PTAT current, and taps that give the window edges as fractions of the reference level.} -400 -740 0 0 0.25 0.25 {}
+T {Diode power detector: an RF preamplifier, emitter followers on a PTAT current, taps that give the window edges as fractions of the reference level, and a lift on the lower edge that falls with temperature.} -400 -740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MP_in l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -400 0 0 {name=MP_b l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 300 -200 0 0 {name=Q_dd
@@ -107,13 +107,13 @@ m=1
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 720 -140 0 0 {name=R_amp_c
 w=1e-6
-l=4.35e-6
+l=6.65e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=1.19k}
+value=1.79k}
 C {sg13g2_pr/cap_cmim.sym} 1100 -10 0 0 {name=C_amp_c
 model=cap_cmim
 w=8e-6
@@ -195,13 +195,13 @@ m=1
 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1780 -70 0 0 {name=R_fa
 w=1e-6
-l=21.27e-6
+l=22.32e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=5.57k}
+value=5.84k}
 C {sg13g2_pr/rppd.sym} 1780 40 0 0 {name=R_fb
 w=1e-6
 l=1.077e-6
@@ -213,19 +213,34 @@ m=1
 value=348}
 C {sg13g2_pr/rppd.sym} 1780 130 0 0 {name=R_fc
 w=1e-6
-l=44.15e-6
+l=43.10e-6
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=11.5k}
+value=11.2k}
 C {sg13g2_pr/cap_cmim.sym} 1960 5 0 0 {name=C_lo
 model=cap_cmim
 w=8e-6
 l=8e-6
 m=1
 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 60 0 0 {name=MP_lift l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/npn13G2.sym} 2200 210 0 0 {name=Q_lift
+model=npn13G2
+spiceprefix=X
+Nx=1
+le=900e-9}
+C {sg13g2_pr/rppd.sym} 2440 40 2 0 {name=R_lo_lift
+w=0.5e-6
+l=395e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=205k}
 C {devices/capa.sym} 500 190 0 0 {name=C_w1
 m=1
 value=5f
@@ -340,8 +355,8 @@ T {and the follower needs about 3 times that} 360 270 0 0 0.15 0.15 {}
 T {R_amp_pd 200 kOhm holds vamp low in power-down,} 900 -250 0 0 0.15 0.15 {}
 T {so Q_amp stays under its V_CE rating} 900 -235 0 0 0.15 0.15 {}
 T {C_vamp 1 pF returns the preamplifier RF current locally} 900 -220 0 0 0.15 0.15 {}
-T {R_amp_c 1.2 kOhm: gain about 3} 460 -60 0 0 0.15 0.15 {}
-T {with 30 fF on the collector} 460 -45 0 0 0.15 0.15 {}
+T {R_amp_c 1.8 kOhm for more drive; the collector} 460 -60 0 0 0.15 0.15 {}
+T {node limits the gain at 9.5 GHz} 460 -45 0 0 0.15 0.15 {}
 T {R_amp_e 1.75 kOhm: 170 uA from vb,} 940 100 0 0 0.15 0.15 {}
 T {degenerated at DC} 940 115 0 0 0.15 0.15 {}
 T {C_amp_e 1 pF: emitter at RF ground} 940 130 0 0 0.15 0.15 {}
@@ -379,7 +394,7 @@ C {lab_pin.sym} 1280 245 0 0 {name=l35 sig_type=std_logic lab=r_1}
 N 1280 320 1280 335 {lab=det}
 N 1280 335 1280 350 {lab=det}
 N 1280 335 1500 335 {lab=det}
-N 1500 335 2400 335 {lab=det}
+N 1500 335 2560 335 {lab=det}
 C {gnd.sym} 1500 395 0 0 {name=l36 lab=vss global=false}
 C {lab_wire.sym} 2000 335 0 0 {name=l37 sig_type=std_logic lab=det}
 T {Q_rf: RF follower on vcas, which keeps its} 1360 -20 0 0 0.15 0.15 {}
@@ -403,23 +418,45 @@ C {gnd.sym} 1780 160 0 0 {name=l41 lab=vss global=false}
 N 1780 -130 1780 -100 {lab=det_hi}
 N 1780 -130 1960 -130 {lab=det_hi}
 N 1960 -130 2060 -130 {lab=det_hi}
-N 2060 -130 2400 -130 {lab=det_hi}
+N 2060 -130 2560 -130 {lab=det_hi}
 C {gnd.sym} 1960 -70 0 0 {name=l42 lab=vss global=false}
 C {gnd.sym} 2060 -70 0 0 {name=l43 lab=vss global=false}
 C {lab_wire.sym} 2250 -130 0 0 {name=l44 sig_type=std_logic lab=det_hi}
 N 1780 -40 1780 -25 {lab=det_lo}
 N 1780 -25 1780 10 {lab=det_lo}
 N 1780 -25 1960 -25 {lab=det_lo}
-N 1960 -25 2400 -25 {lab=det_lo}
+N 1960 -25 2440 -25 {lab=det_lo}
+N 2440 -25 2560 -25 {lab=det_lo}
 C {gnd.sym} 1960 35 0 0 {name=l45 lab=vss global=false}
 C {lab_wire.sym} 2250 -25 0 0 {name=l46 sig_type=std_logic lab=det_lo}
 N 1780 70 1780 100 {lab=f_1}
 C {lab_pin.sym} 1780 85 0 0 {name=l47 sig_type=std_logic lab=f_1}
 T {Q_ref: reference follower, a separate instance} 1830 -330 0 0 0.15 0.15 {}
 T {R_bb_ref 10 kOhm: matches the RF base drop} 1830 -315 0 0 0.15 0.15 {}
-T {C_f_ref 0.5 pF: same filter as the RF side} 1900 90 0 0 0.15 0.15 {}
-T {det_hi is the top of the taps: 100/100} 1900 105 0 0 0.15 0.15 {}
-T {R_fa 32, R_fb 2, R_fc 66 units: det_lo at 68/100,} 1900 120 0 0 0.15 0.15 {}
-T {edges 3 and 52 percent above the quiet level} 1900 135 0 0 0.15 0.15 {}
-T {C_lo 100 fF as on det} 1900 150 0 0 0.15 0.15 {}
-T {C_w1 to C_w6: wire load estimates} 1900 180 0 0 0.15 0.15 {}
+T {C_f_ref 0.5 pF: same filter as the RF side} 1830 190 0 0 0.15 0.15 {}
+T {det_hi is the top of the taps: 100/100} 1830 205 0 0 0.15 0.15 {}
+T {R_fa 33.6, R_fb 2, R_fc 64.4 units: det_lo at} 1830 220 0 0 0.15 0.15 {}
+T {66.4/100, then lifted by R_lo_lift} 1830 235 0 0 0.15 0.15 {}
+T {C_lo 100 fF as on det} 1830 250 0 0 0.15 0.15 {}
+T {C_w1 to C_w6: wire load estimates} 1830 265 0 0 0.15 0.15 {}
+N 2220 60 2220 30 {lab=vcc}
+C {vdd.sym} 2220 30 0 0 {name=l48 lab=vcc global=false}
+N 2180 60 2160 60 {lab=idet}
+C {lab_pin.sym} 2160 60 0 0 {name=l49 sig_type=std_logic lab=idet}
+N 2220 90 2220 130 {lab=lift}
+N 2220 130 2220 180 {lab=lift}
+N 2180 210 2160 210 {lab=lift}
+N 2160 210 2160 130 {lab=lift}
+N 2160 130 2220 130 {lab=lift}
+N 2220 210 2260 210 {lab=vss}
+C {gnd.sym} 2260 210 0 0 {name=l50 lab=vss global=false}
+N 2220 240 2220 260 {lab=vss}
+C {gnd.sym} 2220 260 0 0 {name=l51 lab=vss global=false}
+N 2440 10 2440 -25 {lab=det_lo}
+N 2440 70 2440 130 {lab=lift}
+N 2440 130 2220 130 {lab=lift}
+C {lab_wire.sym} 2330 130 0 0 {name=l52 sig_type=std_logic lab=lift}
+T {MP_lift 8/2 um: half of MP_in, 10 uA} 2160 280 0 0 0.15 0.15 {}
+T {Q_lift: its Vbe falls with temperature} 2160 295 0 0 0.15 0.15 {}
+T {R_lo_lift 205 kOhm: a lift on det_lo that} 2160 310 0 0 0.15 0.15 {}
+T {falls as the detector's response does} 2160 325 0 0 0.15 0.15 {}
