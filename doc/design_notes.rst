@@ -1223,7 +1223,16 @@ CairoSVG, trims the margin and cuts it to 24 colours with Pillow. Both packages 
 in ``requirements.txt``, and CairoSVG needs the cairo library (Debian package
 ``libcairo2``).
 
-The old mux sheet gave no reason for the sizes of the transmission gates (2/0.45 um
-NMOS and 4/0.45 um PMOS, 10/0.45 um on ``atest``), of MN_atpd and of the idle NOR,
-and the new sheet gives only their sizes. The old detector text called MP_amp 20
-times MP_in. Its width is ten times (160 against 16 um), and the sheet now says so.
+The old mux sheet gave no reason for the sizes of the transmission gates. The new
+one gives their on-resistance from an operating point of the kit's hv devices at
+tt, run by hand: the 2/0.45 um NMOS with the 4/0.45 um PMOS is 1.6 kOhm at 0.3 V
+and 2.7 kOhm at 0.6 V, below the 5 kOhm of the bias divider, and the 10/0.45 um
+pair on ``atest`` is 0.23 kOhm at 15 mV, 0.02% of a 1 MOhm meter. The PMOS only
+conducts above about 0.9 V. The old detector text called MP_amp 20 times MP_in.
+Its width is ten times (160 against 16 um), and the sheet now says so.
+
+The lift on the detector's lower window edge (MP_lift, Q_lift, R_lo_lift and the
+new tap lengths) was made on the old detector sheet and then drawn into the new
+one, to the right of the reference taps, with the sheet's pins moved out to make
+room. The netlist of the new sheet is identical to that of the old sheet with the
+lift, after R_lo_lift was turned so that its first terminal stays on ``lift``.
