@@ -206,7 +206,7 @@ from the schematic unless it says extracted, and names its run.
      - Each comparator samples its inputs onto 150 fF hold capacitors through NMOS switches that open at the clock edge, before the StrongARM regenerates.
      - ``selftest`` prints the margins at each decision; ``selftest_faults``
        runs the gain-loss sequence
-     - Fixed for settling: the kick on ``sig``, ``lo`` and ``hi`` is 0.9 to 1.8 mV and the error at the decision at most 0.42 mV (``make settle`` at tt, ss_cold and ff_hot). The gain-loss sequence (tone 6 dB low) is rejected only at ss_hot, so rows ``selftest_rejects_gain_loss`` and ``selftest_rejects_gain_loss_mismatch`` are open and listed.
+     - Fixed for settling: the kick on ``sig``, ``lo`` and ``hi`` is 0.9 to 1.8 mV and the error at the decision at most 0.42 mV (``make settle`` at tt, ss_cold and ff_hot). With a lift on the lower window edge that falls with temperature, the gain-loss sequence (tone 6 dB low) is rejected at tt, ss_cold and ss_hot and at four of the five seeds, with the core and bias extracted, but not at ff_cold and ff_hot. Rows ``selftest_rejects_gain_loss`` and ``selftest_rejects_gain_loss_mismatch`` stay open and listed after three recorded attempts.
    * - D3
      - S21 peaked at 4.7 GHz, 2 dB above its value at 9.5 GHz, and S22 was
        -6 dB.
