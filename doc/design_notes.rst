@@ -1011,6 +1011,35 @@ whole CI run with the trunks. The other corners of these benches and the
 self-test were not run with this layout, and the coils were not retuned for it.
 The ``tank`` and ``out`` nets still run on their trunks.
 
+Tank coil retuned for the direct input wiring
+---------------------------------------------
+
+With the direct input wiring and Lc still at 0.7 nH, ``sp`` at every corner put
+the peak of S21 above the band at the fast corners, and ``s21_centred`` failed
+there: 1.32 dB at ff_cold (peak at 10.25 GHz) and 1.15 dB at ff_hot (10.2 GHz),
+against the 1 dB limit, and 1.14 dB at the ``ff_hot_low`` crossing. It was found
+by the crossings run, before the CI run. The tank coil was stepped in copies of
+the ``sp`` decks of the signoff runs, with the core and bias extracted (the
+input and emitter coils moved the peak by 0.05 GHz at most):
+
+======= ====================== ====================== ======================
+corner  Lc 0.74 nH: S21, gap   Lc 0.75 nH: S21, gap   Lc 0.76 nH: S21, gap
+======= ====================== ====================== ======================
+tt      14.04, 0.01            14.12, 0.00            14.17, 0.01
+ss_cold 13.10, 0.18            13.07, 0.28            13.01, 0.39
+ss_hot  12.49, 0.27            12.43, 0.39            12.36, 0.53
+ff_cold 14.65, 0.56            14.85, 0.42            15.03, 0.29
+ff_hot  14.38, 0.44            14.57, 0.31            14.74, 0.21
+======= ====================== ====================== ======================
+
+S21 and the gap are in dB. Lc is now 0.75 nH, which centres the peak at tt
+(9.5 GHz) and leaves a gap of at most 0.42 dB. With it, ``soa`` at 1.89 V reads
+1.557 V of |V_CE| at ss_cold, 43 mV inside the rating, and 1.553 V at ff_cold.
+``selftest`` reads 12.25 dB and a detector margin of 10.0 mV at ss_cold, and
+11.59 dB and 6.92 mV at ss_hot, where the runs of the Vbe lift entry, with the
+trunk layout and 0.7 nH, gave 11.42 dB and 8.59 mV, and 10.80 dB and 5.87 mV.
+The ``ff_hot_low`` crossing gap fell to 0.31 dB.
+
 Crossings of the ranges
 -----------------------
 

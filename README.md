@@ -76,7 +76,7 @@ still a schematic with its estimated wire loads and the coils were Lb 1.1 nH, Le
 150 pH and Lc 0.9 nH. The extracted column comes from the whole CI run of this
 revision (`.ci/run` in a fresh clone with an empty HOME), where `lna_core` and
 `lna_bias` are simulated from their extracted layouts (capacitance only) and the
-coils are retuned for them (Le 210 pH, Lc 0.7 nH). The typical figure is at tt
+coils are retuned for them (Le 210 pH, Lc 0.75 nH). The typical figure is at tt
 (1.8 V, 27 C), the worst figure is taken over the five corners, and the seeds
 column gives the spread over the fixed mismatch seeds at tt. The `soa` rows are at
 1.89 V and +2.5 dBm at every corner.
