@@ -1054,8 +1054,9 @@ schematic, and with the coils retuned for the extracted core that is no longer
 the product: S21 then peaked at 10.7 to 11.65 GHz, 2.1 to 4.5 dB above its value
 at 9.5 GHz. The configuration now names the two layouts.
 
-Every row that these benches judge was met at every crossing in the run of this
-revision with both blocks extracted:
+Every row that these benches judge was met at every crossing, in runs of this
+revision with both blocks extracted, the direct input wiring of the core and Lc at
+0.75 nH (``signoff sim study/crossings.toml`` for each bench and crossing):
 
 .. list-table::
    :header-rows: 1
@@ -1071,49 +1072,52 @@ revision with both blocks extracted:
      - self-test gain (dB)
      - detector, bias margin (mV)
    * - ss_cold_high
-     - 12.22
-     - 0.09
-     - -8.67
-     - 1.088
-     - 78.9
+     - 13.12
+     - 0.27
+     - -12.22
+     - 1.092
+     - 78.7
      - -9.49
      - 7.95
-     - 11.47
-     - 13.98, 32.08
+     - 12.30
+     - 11.04, 31.39
    * - ff_hot_low
-     - 13.13
-     - 0.57
-     - -10.15
-     - 1.118
+     - 14.52
+     - 0.31
+     - -13.02
+     - 1.125
      - 68.2
      - -9.54
      - 7.72
-     - 13.13
-     - 21.91, 53.70
+     - 14.42
+     - 35.23, 53.28
    * - ss_passives_bcs
-     - 12.41
-     - 0.21
-     - -8.97
-     - 1.087
-     - 84.8
+     - 13.73
+     - 0.05
+     - -12.08
+     - 1.092
+     - 84.7
      - -9.42
      - 4.91
-     - 12.16
-     - 17.98, 33.75
+     - 13.35
+     - 18.49, 33.78
    * - ff_passives_wcs
-     - 13.32
-     - 0.00
-     - -9.91
-     - 1.124
-     - 67.4
+     - 14.33
+     - 0.05
+     - -13.87
+     - 1.130
+     - 67.3
      - -9.60
      - 5.42
-     - 12.84
-     - 17.63, 49.15
+     - 13.78
+     - 26.36, 48.73
 
 The self-test passed at every crossing, and ``atest`` read the R_E drop within
-0.04% at its end. S11 is the thinnest figure, 0.67 dB inside its limit at
-``ss_cold_high``, as it is at ss_hot in the macro's own corners.
+0.04% at its end. The thinnest figure is the detector margin at
+``ss_cold_high``, 11.0 mV. With the trunk layout and Lc at 0.7 nH the same run
+had met every row too, with S11 only 0.67 dB inside its limit at
+``ss_cold_high``, and the run between the two changes (direct input, 0.7 nH)
+found the peak gap of 1.14 dB at ``ff_hot_low`` that led to the retuned coil.
 
 Planted tap fault lost with the drawn core
 ------------------------------------------
