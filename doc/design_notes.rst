@@ -1040,6 +1040,14 @@ S21 and the gap are in dB. Lc is now 0.75 nH, which centres the peak at tt
 trunk layout and 0.7 nH, gave 11.42 dB and 8.59 mV, and 10.80 dB and 5.87 mV.
 The ``ff_hot_low`` crossing gap fell to 0.31 dB.
 
+The extra gain also lifts the part with 6 dB less gain. In the whole CI run of
+this revision it is rejected at ss_cold and ss_hot (loss margins -6.00 and
+-5.29 mV) but passes at tt by 0.25 mV, where the trunk layout with 0.7 nH had
+rejected it, and at ff_cold and ff_hot (+9.01 and +7.31 mV). Over the five seeds
+at tt, seed 3 still passes it (+3.00 mV). The healthy detector margins are 6.92
+(ss_hot) to 37.3 mV (ff_cold) at the corners and 12.98 to 26.15 mV over the
+seeds.
+
 Crossings of the ranges
 -----------------------
 
@@ -1139,7 +1147,7 @@ from about 88 to 126 CPU-minutes (``/usr/bin/time`` around ``.ci/run``), against
 110. The extracted netlists add several hundred capacitors and the junction
 areas of every drawn device. The item is listed as ``ci_cpu_time``.
 
-Three changes bring the run back under the budget. Each was tried in runs at tt
+Three changes were made to bring the run back under the budget. Each was tried in runs at tt
 with the core and bias extracted, and the CPU times were taken while other runs
 shared the machine, so only their ratios count:
 
@@ -1172,6 +1180,26 @@ about 300 PSP instances (the extracted bias alone splits its fingers into 58
 PMOS and 11 NMOS). A charge tolerance of 1e-13 C cut that deck to 39 s, but it
 was not taken, because its effect on the detector margins with the tone was
 not measured.
+
+They were not enough. The whole CI run of this revision (commit 1341c8c, a
+fresh clone with an empty HOME, eight runs at a time) took 135 CPU-minutes
+(8043 s user and 62 s system) and 25 minutes of wall time. Almost every bench
+cost more per run than in the run at cde5221, also those that did not change:
+``soa`` 3.45 against 2.27 minutes a run, ``strike`` 0.50 against 0.37. The
+self-test runs gained back only part of the lead's saving (3.90 minutes a run
+against 3.66, and 6.17 against 6.24 for ``selftest_faults``). The load of the
+machine does not explain it: the ``selftest`` deck at tt from that run took
+241 CPU-seconds alone against 233 s in the run, and the ``soa`` deck at tt
+202 s against 206 s.
+
+Three runs of that ``selftest`` deck, each alone, point at the step control
+rather than the device count. With the circuit of this revision it took 241
+CPU-seconds, with Lc set back to 0.7 nH 199 s, and with the detector's lift
+removed and its earlier taps restored 204 s, though the lift adds only three
+devices. A run with both changes undone was not made, and neither was a run
+of the earlier layout. The item stays listed as ``ci_cpu_time``. The charge
+tolerance of the study deck and the count of transient steps of each bench
+are the next things to measure.
 
 Leaf schematics redrawn
 -----------------------

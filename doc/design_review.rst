@@ -206,7 +206,7 @@ from the schematic unless it says extracted, and names its run.
      - Each comparator samples its inputs onto 150 fF hold capacitors through NMOS switches that open at the clock edge, before the StrongARM regenerates.
      - ``selftest`` prints the margins at each decision; ``selftest_faults``
        runs the gain-loss sequence
-     - Fixed for settling: the kick on ``sig``, ``lo`` and ``hi`` is 0.9 to 1.8 mV and the error at the decision at most 0.42 mV (``make settle`` at tt, ss_cold and ff_hot). With a lift on the lower window edge that falls with temperature, the gain-loss sequence (tone 6 dB low) is rejected at tt, ss_cold and ss_hot and at four of the five seeds, with the core and bias extracted, but not at ff_cold and ff_hot. Rows ``selftest_rejects_gain_loss`` and ``selftest_rejects_gain_loss_mismatch`` stay open and listed after three recorded attempts.
+     - Fixed for settling: the kick on ``sig``, ``lo`` and ``hi`` is 0.9 to 1.8 mV and the error at the decision at most 0.42 mV (``make settle`` at tt, ss_cold and ff_hot). With a lift on the lower window edge that falls with temperature, the gain-loss sequence (tone 6 dB low) is rejected at ss_cold and ss_hot and at four of the five seeds in the whole CI run with the core and bias extracted and Lc at 0.75 nH, but not at tt (by 0.25 mV), ff_cold and ff_hot. Rows ``selftest_rejects_gain_loss`` and ``selftest_rejects_gain_loss_mismatch`` stay open and listed after three recorded attempts.
    * - D3
      - S21 peaked at 4.7 GHz, 2 dB above its value at 9.5 GHz, and S22 was
        -6 dB.
@@ -215,7 +215,7 @@ from the schematic unless it says extracted, and names its run.
        (Lc 0.9 nH, 0.29 pF and 0.29 pF), and 190 ohm on ``out`` sets its Q.
      - Project row ``s21_centred`` (peak within 1 dB); ``sp`` prints S22 and the
        largest out-of-band S21
-     - Fixed on the schematic: the peak gap is at most 0.45 dB (ff_cold), S22 -11.0 dB at tt. With the core and bias extracted (CI run of this revision) the gap is at most 0.70 dB (ff_cold), with the tank coil retuned to 0.7 nH.
+     - Fixed on the schematic: the peak gap is at most 0.45 dB (ff_cold), S22 -11.0 dB at tt. With the core and bias extracted (whole CI run of 1341c8c) the gap is at most 0.42 dB (ff_cold), with the tank coil retuned to 0.75 nH for the core's direct input wiring.
    * - D4
      - S21 was 10.36 dB and the self-test gain 9.92 dB at ss_hot before
        extraction.
@@ -224,7 +224,7 @@ from the schematic unless it says extracted, and names its run.
        the schematic.
      - Rows ``s21`` and ``function_gain`` at every corner, on the schematic and
        extracted
-     - Met on the schematic: S21 14.85 dB and self-test gain 14.20 dB at ss_hot. Extracted: S21 11.57 dB and self-test gain 10.81 dB at ss_hot, so the margin after extraction is 2.6 and 1.8 dB.
+     - Met on the schematic: S21 14.85 dB and self-test gain 14.20 dB at ss_hot. Extracted (whole CI run of 1341c8c): S21 12.43 dB and self-test gain 11.59 dB at ss_hot, so the margin after extraction is 3.4 and 2.6 dB.
    * - D5
      - 0 dBm was not full swing, and at +5 dBm Q1 reached 2.23 V of |V_CE|.
      - high
@@ -271,7 +271,8 @@ from the schematic unless it says extracted, and names its run.
        last. The bias fault is shown by the comparators' own decisions, and
        ``power`` and ``pdcurrent`` run with a 100 ps step limit.
      - The README's CPU table, from the whole CI run
-     - D10_STATUS
+     - Open and listed (``ci_cpu_time``). The whole CI run of 1341c8c took 135
+       CPU-minutes, 101 of them in the self-test benches (README, CPU time).
    * - D11
      - The bias loop's phase margin reads 180 degrees, since its loop gain never
        reaches 0 dB, and the margin that matters is the gain margin.

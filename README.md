@@ -73,8 +73,8 @@ settled to within 1 mV at every decision.
 Every row is judged twice here. The schematic column comes from the whole
 `signoff run signoff/despike_lna.toml` at commit 4b56edb, where every block was
 still a schematic with its estimated wire loads and the coils were Lb 1.1 nH, Le
-150 pH and Lc 0.9 nH. The extracted column comes from the whole CI run of this
-revision (`.ci/run` in a fresh clone with an empty HOME), where `lna_core` and
+150 pH and Lc 0.9 nH. The extracted column comes from the whole CI run of
+commit 1341c8c (`.ci/run` in a fresh clone with an empty HOME), where `lna_core` and
 `lna_bias` are simulated from their extracted layouts (capacitance only) and the
 coils are retuned for them (Le 210 pH, Lc 0.75 nH). The typical figure is at tt
 (1.8 V, 27 C), the worst figure is taken over the five corners, and the seeds
@@ -83,60 +83,64 @@ column gives the spread over the fixed mismatch seeds at tt. The `soa` rows are 
 
 | row | limit | schematic tt | schematic worst | extracted tt | extracted worst | extracted seeds |
 |---|---|---|---|---|---|---|
-| s21 | ≥ 9 dB | 16.71 | 14.85 (ss_hot) | 12.97 | 11.57 (ss_hot) |  |
-| nf | ≤ 4.5 dB | 2.182 | 2.99 (ss_hot) | 2.925 | 4.005 (ss_hot) |  |
-| s11 | ≤ -8 dB | -14.69 | -11.71 (ff_cold) | -9.471 | -8.435 (ss_hot) |  |
-| stability_k | ≥ 1  | 16.17 | 15.72 (ff_hot) | 8.667 | 7.475 (ff_cold) |  |
-| stability_mu | ≥ 1  | 1.138 | 1.114 (ss_cold) | 1.104 | 1.088 (ss_cold) |  |
-| iip3 (stretch) | ≥ -10 dBm | -4.452 |  | -1.145 |  |  |
-| strike_recovery | ≤ 2 ns | 0.1135 | 0.153 (ss_hot) | 0.2253 | 0.2615 (ff_cold) |  |
-| strike_recovery_fast (stretch) | ≤ 1 ns | 0.1135 | 0.153 (ss_hot) | 0.2253 | 0.2615 (ff_cold) |  |
-| startup | ≤ 200 ns | 86.4 | 107.3 (ss_cold) | 73.29 | 92.6 (ss_cold) |  |
+| s21 | ≥ 9 dB | 16.71 | 14.85 (ss_hot) | 14.12 | 12.43 (ss_hot) |  |
+| nf | ≤ 4.5 dB | 2.182 | 2.99 (ss_hot) | 2.508 | 3.473 (ss_hot) |  |
+| s11 | ≤ -8 dB | -14.69 | -11.71 (ff_cold) | -13.05 | -11.72 (ss_hot) |  |
+| stability_k | ≥ 1  | 16.17 | 15.72 (ff_hot) | 8.089 | 7.05 (ff_cold) |  |
+| stability_mu | ≥ 1  | 1.138 | 1.114 (ss_cold) | 1.109 | 1.092 (ss_cold) |  |
+| iip3 (stretch) | ≥ -10 dBm | -4.452 |  | -1.504 |  |  |
+| strike_recovery | ≤ 2 ns | 0.1135 | 0.153 (ss_hot) | 0.1727 | 0.1826 (ss_hot) |  |
+| strike_recovery_fast (stretch) | ≤ 1 ns | 0.1135 | 0.153 (ss_hot) | 0.1727 | 0.1826 (ss_hot) |  |
+| startup | ≤ 200 ns | 86.4 | 107.3 (ss_cold) | 73.18 | 92.43 (ss_cold) |  |
 | bias_loop | ≥ 45 deg | 180 | 180 (every corner) | 180 | 180 (every corner) |  |
-| atest_tracking | ≤ 10 % | 0.001793 | 7.943 (ss_cold) | 0.0003902 | 7.942 (ss_cold) |  |
-| atest_tracking_mismatch | ≤ 10 % | 0.1768 to 1.047 (30 seeds) |  |  |  | 0.08254 to 1.02 (30 seeds) |
-| soa_veb_reverse | ≤ 1.0 V | 0.6744 | 0.7309 (ss_hot) | 0.6811 | 0.6862 (ff_hot) |  |
-| soa_vce | ≤ 1.6 V | 1.447 | 1.553 (ss_cold) | 1.45 | 1.555 (ss_cold) |  |
-| soa_vcb_reverse | ≤ 3.8 V | 1.38 | 1.535 (ss_cold) | 1.497 | 1.658 (ss_cold) |  |
-| soa_lv_mos | ≤ 1.32 V | 1.292 | 1.359 (ff_cold) | 1.356 | 1.424 (ff_cold) |  |
-| soa_hv_mos | ≤ 3.63 V | 1.935 | 1.939 (ss_cold) | 1.953 | 1.973 (ss_hot) |  |
-| power | ≤ 21 mW | 10.44 |  | 10.2 |  |  |
-| core_current | ≥ 4.5 and ≤ 5.5 mA | 5.006 |  | 4.886 |  |  |
-| bias_detector_current | ≤ 0.8 mA | 0.7458 |  | 0.7417 |  |  |
-| comparator_power | ≤ 0.1 mW | 0.06306 |  | 0.0631 |  |  |
-| pd_current (ff_hot only) | ≤ 10 uA |  | 5.737 (ff_hot) |  | 5.727 (ff_hot) |  |
+| atest_tracking | ≤ 10 % | 0.001793 | 7.943 (ss_cold) | 0.0004264 | 7.942 (ss_cold) |  |
+| atest_tracking_mismatch | ≤ 10 % | 0.1768 to 1.047 (30 seeds) |  |  |  | 0.06028 to 1.064 (30 seeds) |
+| soa_veb_reverse | ≤ 1.0 V | 0.6744 | 0.7309 (ss_hot) | 0.6812 | 0.6864 (ff_hot) |  |
+| soa_vce | ≤ 1.6 V | 1.447 | 1.553 (ss_cold) | 1.451 | 1.557 (ss_cold) |  |
+| soa_vcb_reverse | ≤ 3.8 V | 1.38 | 1.535 (ss_cold) | 1.525 | 1.732 (ss_cold) |  |
+| soa_lv_mos | ≤ 1.32 V | 1.292 | 1.359 (ff_cold) | 1.35 | 1.416 (ff_cold) |  |
+| soa_hv_mos | ≤ 3.63 V | 1.935 | 1.939 (ss_cold) | 1.958 | 1.98 (ss_hot) |  |
+| power | ≤ 21 mW | 10.44 |  | 10.22 |  |  |
+| core_current | ≥ 4.5 and ≤ 5.5 mA | 5.006 |  | 4.888 |  |  |
+| bias_detector_current | ≤ 0.8 mA | 0.7458 |  | 0.7491 |  |  |
+| comparator_power | ≤ 0.1 mW | 0.06306 |  | 0.06304 |  |  |
+| pd_current (ff_hot only) | ≤ 10 uA |  | 5.737 (ff_hot) |  | 5.738 (ff_hot) |  |
 | function_typical | ≥ 1  | 1 |  | 1 |  |  |
 | function | ≥ 1  | 1 | 1 (every corner) | 1 | 1 (every corner) |  |
-| function_gain | ≥ 9 dB | 16.36 | 14.2 (ss_hot) | 12.59 | 10.81 (ss_hot) |  |
+| function_gain | ≥ 9 dB | 16.36 | 14.2 (ss_hot) | 13.64 | 11.59 (ss_hot) |  |
 | function_mismatch | ≥ 1  | 1 to 1 (5 seeds) |  |  |  | 1 to 1 (5 seeds) |
-| s21_centred (project row) | ≤ 1 dB | 0 | 0.4531 (ff_cold) | 0.0444 | 0.6965 (ff_cold) |  |
+| s21_centred (project row) | ≤ 1 dB | 0 | 0.4531 (ff_cold) | 0 | 0.4181 (ff_cold) |  |
 | selftest_rejects (project row) | ≥ 1  | 1 | 1 (every corner) | 1 | 1 (every corner) |  |
 | selftest_rejects_mismatch (project row) | ≥ 1  | 1 to 1 (5 seeds) |  |  |  | 1 to 1 (5 seeds) |
-| selftest_rejects_gain_loss (project row) | ≥ 1  | 0 | 0 (4 of 5 corners) | 0 | 0 (4 of 5 corners) |  |
+| selftest_rejects_gain_loss (project row) | ≥ 1  | 0 | 0 (4 of 5 corners) | 0 | 0 (3 of 5 corners) |  |
 | selftest_rejects_gain_loss_mismatch (project row) | ≥ 1  | 0 to 0 (5 seeds) |  |  |  | 0 to 1 (5 seeds) |
 | bias_loop_gain (project row) | ≤ -6 dB | -9.518 | -9.48 (ss_cold) | -9.518 | -9.48 (ss_cold) |  |
 
 The seeds columns give the mismatch samples at tt. The rows of the model, the
 logic bench, the reset test and the flow have no bench yet.
 
-Extraction costs about 3.6 dB of S21 and 1 dB of NF at ss_hot. The drawn core
-carries its RF nets on long Metal3 tracks and Metal4 trunks to a port bus (654 fF
-of wiring in all, 130 fF of it on the tank), and the coils were retuned for it.
-S11 keeps only 0.43 dB of margin at ss_hot, and NF 0.5 dB. Direct, wide wiring of
-`in`, `bias`, `emit`, `tank` and `out` is the next step.
+Extraction costs about 2.4 dB of S21 and 0.5 dB of NF at ss_hot against the
+schematic column. The drawn core wires its input nets (`in`, `bias`, `emit`)
+directly under Q1 and carries the other nets on Metal3 tracks and Metal4 trunks
+(498 fF of wiring in all), and the coils are retuned for it. The thinnest RF
+margins are S11, 3.7 dB inside its limit at ss_hot, and NF, 1.0 dB.
 
 Three rows are missed and listed in `signoff/pending`:
 - `soa_lv_mos` reaches 1.42 V extracted (1.36 V on the schematic) at ff_cold, on
   the latch node inside the kit clock gate, which overshoots `vdd_lv` at a clock
-  edge. Two other gates were tried and are recorded in the design notes.
+  edge. Two other gates and a bypassed pin buffer were tried and are recorded in
+  the design notes.
 - `selftest_rejects_gain_loss` and its mismatch row: a tone 6 dB low is rejected
-  only at ss_hot and at three of the five seeds, because the window edges follow a
-  PTAT law rather than the detector's own temperature law.
+  at ss_cold and ss_hot and at four of the five seeds, but passes at tt (by
+  0.25 mV), ff_cold and ff_hot. A lift on the lower window edge that falls with
+  temperature, the third recorded attempt, gave the cold corners. What is left is
+  the process spread of the gain, which an edge that ignores the process cannot
+  follow.
 
 | drawn block | area | wiring capacitance | DRC | LVS | its row, extracted |
 |---|---|---|---|---|---|
-| `lna_core` | 35,271 µm² | 654 fF | clean | match | `core_s21` 11.57 dB at ss_hot, at least 9 |
-| `lna_bias` | 28,496 µm² | 847 fF | clean | match | `bias_startup` 92.6 ns at ss_cold, at most 200 |
+| `lna_core` | 28,894 µm² | 498 fF | clean | match | `core_s21` 12.87 dB at its worst corner, at least 9 |
+| `lna_bias` | 28,496 µm² | 847 fF | clean | match | `bias_startup` 92.3 ns at its worst corner, at most 200 |
 
 These come from `signoff run signoff/lna_core.toml` and `signoff run
 signoff/lna_bias.toml` in the same CI run. The layout pictures are
@@ -220,33 +224,36 @@ or here:
 
 ## CPU time
 
-The whole CI run of commit cde5221 (`.ci/run` in a fresh clone, eight cores) took
-22.9 minutes and 126 CPU-minutes in all (user and system time of `.ci/run`), which
-is over the 110 CPU-minute budget. That item is listed as `ci_cpu_time`. The table
-gives each bench's runs in `signoff run signoff/despike_lna.toml` of that run, as
-the time from writing a run's deck to its last log line. Every run is one ngspice
-thread and eight ran at a time, so these times are close to CPU time. The two
+The whole CI run of commit 1341c8c (`.ci/run` in a fresh clone with an empty HOME,
+eight cores) took 25.1 minutes and 135 CPU-minutes in all (user and system time
+of `.ci/run`), which is over the 110 CPU-minute budget. That item is listed as
+`ci_cpu_time`. The table gives each bench's runs in `signoff run
+signoff/despike_lna.toml` of that run, as the time from writing a run's deck to
+its last log line. Every run is one ngspice thread and eight ran at a time. The
+`selftest` and `soa` decks at tt, run again alone, took 241 and 202 CPU-seconds
+against 233 and 206 s in the run, so these times are close to CPU time. The two
 drawn blocks' own configurations took under a minute together.
 
 | bench | runs | minutes per run | longest run | minutes in all |
 |---|---|---|---|---|
-| sp | 5 | 0.02 | 0.02 | 0.1 |
-| noise | 5 | 0.01 | 0.01 | 0.0 |
-| iip3 | 1 | 0.25 | 0.25 | 0.3 |
-| strike | 5 | 0.37 | 0.42 | 1.8 |
-| startup | 5 | 0.14 | 0.14 | 0.7 |
-| biasloop | 5 | 0.02 | 0.02 | 0.1 |
-| atest | 35 | 0.02 | 0.03 | 0.8 |
-| soa | 5 | 2.27 | 2.48 | 11.3 |
-| power | 1 | 3.89 | 3.89 | 3.9 |
-| pdcurrent | 1 | 3.06 | 3.06 | 3.1 |
-| selftest | 10 | 3.66 | 4.06 | 36.6 |
-| selftest_faults | 10 | 6.24 | 6.90 | 62.4 |
-| planted circuit fault (selftest at tt) | 1 | 3.57 | 3.57 | 3.6 |
+| sp | 5 | 0.03 | 0.03 | 0.2 |
+| noise | 5 | 0.02 | 0.03 | 0.1 |
+| iip3 | 1 | 0.27 | 0.27 | 0.3 |
+| strike | 5 | 0.50 | 0.85 | 2.5 |
+| startup | 5 | 0.16 | 0.17 | 0.8 |
+| biasloop | 5 | 0.02 | 0.05 | 0.1 |
+| atest | 35 | 0.03 | 0.05 | 1.1 |
+| soa | 5 | 3.45 | 3.82 | 17.3 |
+| power | 1 | 3.85 | 3.85 | 3.9 |
+| pdcurrent | 1 | 2.00 | 2.00 | 2.0 |
+| selftest | 10 | 3.90 | 4.23 | 39.0 |
+| selftest_faults | 10 | 6.17 | 6.80 | 61.8 |
+| planted circuit fault (selftest at tt) | 1 | 3.60 | 3.60 | 3.6 |
 
-The self-test benches dominate. With every block a schematic (the schematic run
-at 4b56edb) a `selftest` run took 2.9 minutes and a `selftest_faults` run 4.0, and
-the extracted blocks add about a quarter and a half to them.
+The self-test benches dominate. The tone now starts 50 ns before the first
+detector sample, and `power` and `pdcurrent` step at 100 ps, but most benches
+cost more per run than in the run before the core's direct input wiring and the
+detector's lift, and the design notes give what was measured of that.
 
 ## Documents
 
