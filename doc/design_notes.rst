@@ -1192,14 +1192,17 @@ machine does not explain it: the ``selftest`` deck at tt from that run took
 241 CPU-seconds alone against 233 s in the run, and the ``soa`` deck at tt
 202 s against 206 s.
 
-Three runs of that ``selftest`` deck, each alone, point at the step control
-rather than the device count. With the circuit of this revision it took 241
-CPU-seconds, with Lc set back to 0.7 nH 199 s, and with the detector's lift
-removed and its earlier taps restored 204 s, though the lift adds only three
-devices. A run with both changes undone was not made, and neither was a run
-of the earlier layout. The item stays listed as ``ci_cpu_time``. The charge
-tolerance of the study deck and the count of transient steps of each bench
-are the next things to measure.
+Runs of that ``selftest`` deck alone also show how far this machine's timing
+spreads. The deck took 241 CPU-seconds once and 214 s once with ``trtol=14``,
+which changed no figure in any printed digit, so identical work varied by 11%.
+With Lc set back to 0.7 nH it took 199 s, and with the detector's lift removed
+and its earlier taps restored 204 s. Those differences are within twice that
+spread and name no cause, and a run of the earlier layout was not made. A
+charge tolerance of 1e-13 C cut the deck to 176 s, but it moved the self-test
+gain from 13.635 to 13.410 dB and the detector margin from 22.87 to 21.00 mV,
+more than the 0.1 dB that the benches hold against the step (see the entry on
+the inverse-mode transient), so it was not taken. The item stays listed as
+``ci_cpu_time``.
 
 Leaf schematics redrawn
 -----------------------

@@ -252,8 +252,9 @@ drawn blocks' own configurations took under a minute together.
 
 The self-test benches dominate. The tone now starts 50 ns before the first
 detector sample, and `power` and `pdcurrent` step at 100 ps, but most benches
-cost more per run than in the run before the core's direct input wiring and the
-detector's lift, and the design notes give what was measured of that.
+cost more per run than in the CI run at cde5221, before the core's direct input
+wiring and the detector's lift, and the design notes give what was measured of
+that. Its cause was not found.
 
 ## Documents
 
