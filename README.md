@@ -1,7 +1,7 @@
 # despike-lna
 
 despike-lna is a 9.5 GHz single-ended low-noise amplifier hard macro in IHP SG13G2
-for the X-band receiver of a space-borne radar. It gives about 12 dB of gain at
+for the X-band receiver of a space-borne radar. It gives about 14 dB of gain at
 typical and is built to hold at least 9 dB while the receiver is duty-cycled and
 through heavy-ion strikes. The cascode device is an npn13G2 wired in inverse mode,
 with its collector on the internal node and its emitter on the output tank, so the
