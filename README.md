@@ -232,7 +232,9 @@ signoff/despike_lna.toml` of that run, as the time from writing a run's deck to
 its last log line. Every run is one ngspice thread and eight ran at a time. The
 `selftest` and `soa` decks at tt, run again alone, took 241 and 202 CPU-seconds
 against 233 and 206 s in the run, so these times are close to CPU time. The two
-drawn blocks' own configurations took under a minute together.
+drawn blocks' own configurations took under a minute together. A second whole run,
+of commit 6afe4ca with only documents changed, took 138 CPU-minutes and 25.6
+minutes.
 
 | bench | runs | minutes per run | longest run | minutes in all |
 |---|---|---|---|---|
