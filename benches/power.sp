@@ -41,6 +41,11 @@ xdut rf_in rf_out vcc vdd_lv 0 pd test_en clk atest pass despike_lna
 
 .control
 set num_threads=1
+* ngspice lowers trtol from 7 to 1 in a deck with XSPICE 'A' devices (the
+* sequencer's d_cosim) unless xtrtol is set. This bench has no tone and
+* reads averages over whole cycles, which moved by at most 0.14% (lv_mw) at
+* ngspice's default of 7 against 1 at tt, so it keeps 7.
+set xtrtol=7
 run
 * awake, idle: whole cycles from 55 ns to 95 ns
 meas tran icc_idle avg i(vcc) from=55n to=95n

@@ -20,7 +20,7 @@
 .param tper=10n ncyc=52
 .param t_on=5n t_clk=30n t_end=545n
 .param t_tone={t_clk+38*tper} t_tone_off={t_tone+779/9.5g}
-.csparam lv={vdd_lv}
+.csparam lv={vdd_lv} t_split={t_tone-5n}
 
 * supplies
 vcc vcc 0 {vdd}
@@ -57,7 +57,21 @@ xdut rf_in rf_out vcc vdd_lv 0 pd test_en clk atest pass despike_lna
 
 .control
 set num_threads=1
+* Integration tolerance by phase. ngspice lowers trtol from 7 to 1 in a deck
+* with XSPICE 'A' devices (the sequencer's d_cosim) unless xtrtol is set. The
+* tone needs 1: at trtol 3 the tone gain read 1.0 dB lower, at 7 3.7 dB lower
+* (tt). Before the tone only the logic, the bias channel and the detector's
+* quiet level move, and there trtol 7 moved the bias margins by 0.01 mV. So
+* the run keeps ngspice's default of 7 until 5 ns before the tone and 1 from
+* then on. ngspice logs the pause at the stop as "doAnalyses: Too many
+* iterations without convergence" and "run simulation interrupted"; the run
+* then resumes.
+set xtrtol=7
+stop when time > $&t_split
 run
+set xtrtol=1
+delete all
+resume
 meas tran pass_start find v(pass) at=25n
 meas tran pass_end find v(pass) at=540n
 meas tran out_rms rms v(rf_out) from=430n to=480n

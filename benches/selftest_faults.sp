@@ -21,7 +21,8 @@
 .param t_on3=1105n t_clk3=1120n t_end=1640n
 .param t_tone3={t_clk3+38*tper} t_span={779/9.5g}
 .param amp_loss={20m*10**(-loss_db/20)}
-.csparam lv={vdd_lv}
+.csparam lv={vdd_lv} t_split={t_tone3-5n}
+.csparam t_end1a={t_off1-5n} t_end1b={t_off1+5n} t_end2a={t_off2-5n} t_end2b={t_off2+5n}
 
 * supplies
 vcc vcc 0 {vdd}
@@ -65,7 +66,36 @@ xdut rf_in rf_out vcc vdd_lv 0 pd test_en clk atest pass despike_lna
 
 .control
 set num_threads=1
+* Integration tolerance by phase, as in the selftest bench: ngspice's default
+* trtol of 7 where the tone is off, and the 1 that ngspice sets for XSPICE
+* decks from 5 ns before the third sequence's tone. test_en's falling edges
+* also get 1, from 5 ns before to 5 ns after: there the sequencer's reset
+* changes its outputs at once, and at 7 a time step rejected after that event
+* took XSPICE back behind the Icarus time ("time reversal in Icarus Shim VPI",
+* tt). ngspice logs each pause at a stop as "doAnalyses: Too many iterations
+* without convergence" and "run simulation interrupted"; the run then resumes.
+set xtrtol=7
+stop when time > $&t_end1a
 run
+set xtrtol=1
+delete all
+stop when time > $&t_end1b
+resume
+set xtrtol=7
+delete all
+stop when time > $&t_end2a
+resume
+set xtrtol=1
+delete all
+stop when time > $&t_end2b
+resume
+set xtrtol=7
+delete all
+stop when time > $&t_split
+resume
+set xtrtol=1
+delete all
+resume
 meas tran pass_dead find v(pass) at=535n
 meas tran pass_bias find v(pass) at=1085n
 meas tran pass_loss find v(pass) at=1635n

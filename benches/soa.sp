@@ -36,7 +36,11 @@ cpass pass 0 5f
 
 xdut rf_in rf_out vcc vdd_lv 0 pd test_en clk atest pass despike_lna
 
-.option method=gear reltol=1e-4
+* reltol 1e-3 (ngspice's default) against the project's 1e-4: half the CPU time.
+* At ss_cold and ff_cold, the corners nearest the ratings, vce moved by 0.1 mV,
+* and lv_mos and vcb_reverse read up to 2.5 and 8 mV higher, which errs on the
+* safe side.
+.option method=gear reltol=1e-3
 
 * The awake operating point fails at ss_cold at 1.89 V (gmin and source stepping
 * both give up on Q1) unless every node has a path to ground: 100 GOhm, about

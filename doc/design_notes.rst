@@ -1204,6 +1204,86 @@ more than the 0.1 dB that the benches hold against the step (see the entry on
 the inverse-mode transient), so it was not taken. The item stays listed as
 ``ci_cpu_time``.
 
+Integration tolerance of the XSPICE decks
+-----------------------------------------
+
+Every deck with the sequencer in ``d_cosim`` logs "Reducing trtol to 1 for
+xspice 'A' devices": ngspice sets its truncation-error tolerance ``trtol`` from
+the default of 7 to 1 in any deck with XSPICE devices, unless the control
+variable ``xtrtol`` is set. An ``.option trtol`` in the deck is overridden, which
+is why ``trtol`` of 14 or 50 changed nothing in the entries above. The
+``selftest`` deck at tt (core and bias extracted, ngspice alone, user CPU time
+with three to five runs sharing the machine), with one value throughout:
+
+==========  ===========  ==================  ===================  =========
+``xtrtol``  ``gain_db``  ``det_margin_mv``   ``bias_margin_mv``   CPU s
+==========  ===========  ==================  ===================  =========
+1           13.635       22.865              42.516               176
+3           12.641       17.173              42.508               126
+7           9.975        5.358               42.505               94
+==========  ===========  ==================  ===================  =========
+
+The tone needs 1: at the longer steps that 3 and 7 allow, Gear's damping takes
+1.0 and 3.7 dB off the tone gain. Before the tone only the logic, the bias
+channel and the detector's quiet level move, and there the tolerance moved the
+bias margins by 0.01 mV. The self-test benches therefore set it by phase: the
+deck stops with ``stop when time > t``, sets ``xtrtol`` and resumes, with 7
+where the tone is off and 1 from 5 ns before the tone. ngspice logs each such
+pause as "doAnalyses: Too many iterations without convergence" and "run
+simulation interrupted", and then resumes; the benches say so beside the
+commands. ``power`` has no tone and keeps 7 throughout. In runs at tt through
+``signoff sim`` (schematic figures of the run folders, CPU time of the run):
+
+==================  ====================  ===================  ===================
+bench               figure                trtol 1 throughout   by phase
+==================  ====================  ===================  ===================
+``selftest``        ``gain_db``           13.63529             13.63529
+\                   ``det_margin_mv``     22.865               22.865
+\                   ``bias_margin_mv``    42.516               42.505
+\                   CPU s                 176                  147
+``selftest_faults`` ``rejected``          1                    1
+\                   ``loss_margin_mv``    0.2452               0.2473
+\                   CPU s                 335                  227
+``power`` (7)       ``total_mw``          10.22019             10.22035
+\                   ``core_ma``           4.88757              4.88788
+\                   ``lv_mw``             0.063039             0.062953
+\                   CPU s                 165                  97
+==================  ====================  ===================  ===================
+
+A failure on the way: with 7 through the whole of its first two sequences,
+``selftest_faults`` logged "Error: time reversal (5.45125e-07->5.45122799e-07)
+in Icarus Shim VPI!" at both falling edges of ``test_en``, and ``signoff``
+rejected the run. There the sequencer's reset changes its outputs at once,
+Icarus had advanced to that output event, and the analog step was then
+rejected, which took XSPICE back behind Icarus's time. Icarus cannot go back,
+so the logic's state after such an event can't be trusted. The bench now also
+takes 1 from 5 ns before to 5 ns after each falling edge of ``test_en``. With
+that, all ten runs of each self-test bench (five corners and five seeds) ran
+without a time reversal (``signoff sim`` of each bench, the drawn blocks
+extracted). Where the README gives figures of the CI run of 1341c8c, these agree
+with them to within 0.01 dB and 0.01 mV: gains 11.59 (ss_hot) to 14.80 dB (ff_cold), detector margins
+from 6.92 mV (ss_hot) and 12.97 to 26.15 mV over the seeds, loss margins from
+-6.00 (ss_cold) to +9.01 mV (ff_cold), and +3.00 mV at the one seed that still
+passes the lowered tone. The ten runs of ``selftest`` took 2.6 and those of
+``selftest_faults`` 3.9 CPU-minutes a run with eight at a time, against 3.9 and
+6.2 in that CI run.
+
+``soa`` has no XSPICE device, so ``trtol`` was already 7 there. It now runs at
+ngspice's default ``reltol`` of 1e-3 in place of the project's 1e-4, which
+halves its time:
+
+=========  ==============  ==================  =====================  ===============
+corner     reltol          ``vce_v``           ``vcb_reverse_v``      ``lv_mos_v``
+=========  ==============  ==================  =====================  ===============
+tt         1e-4 / 1e-3     1.4510 / 1.4510     1.5248 / 1.5309        1.3502 / 1.3506
+ss_cold    1e-4 / 1e-3     1.5567 / 1.5566     1.7325 / 1.7370        1.2866 / 1.2871
+ff_cold    1e-4 / 1e-3     1.5529 / 1.5528     1.6966 / 1.7045        1.4159 / 1.4184
+=========  ==============  ==================  =====================  ===============
+
+``veb_reverse_v`` and ``hv_mos_v`` moved by at most 0.1 mV. ``vce_v``, the figure
+nearest its rating, moved by 0.1 mV, and the others read up to 8 mV higher, which
+errs on the safe side. A run took about 75 CPU-seconds against 150 s alone.
+
 Leaf schematics redrawn
 -----------------------
 
