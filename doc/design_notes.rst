@@ -1284,6 +1284,11 @@ ff_cold    1e-4 / 1e-3     1.5529 / 1.5528     1.6966 / 1.7045        1.4159 / 1
 nearest its rating, moved by 0.1 mV, and the others read up to 8 mV higher, which
 errs on the safe side. A run took about 75 CPU-seconds against 150 s alone.
 
+The whole CI run of b98fcf3 with these changes took 88 CPU-minutes (5221 s user
+and 43 s system) and 16.5 minutes of wall time on eight cores, with the same
+verdicts as before: SIGNOFF OPEN for ``despike_lna``, SIGNOFF PASS for
+``lna_core`` and ``lna_bias``. ``ci_cpu_time`` is no longer listed.
+
 Leaf schematics redrawn
 -----------------------
 

@@ -123,8 +123,9 @@ is also listed in ``signoff/pending``.
      - Runs counted in the plan, the sequence held to 640 ns and timed at typical.
      - the whole ``signoff run`` in CI, with each bench's CPU time in the README;
        one ``selftest`` run timed at tt
-     - Met: one ``selftest`` run takes about 2.5 CPU-minutes (D10). The whole CI
-       run is in the README's CPU table.
+     - Met: one ``selftest`` run at tt took 147 CPU-seconds alone, and 2.8
+       minutes a run in the whole CI run, eight at a time (D10). The whole CI run
+       is in the README's CPU table.
    * - R11
      - A strike source written with 1.1 mA as its peak delivers 71 fC.
      - low
@@ -269,10 +270,13 @@ from the schematic unless it says extracted, and names its run.
      - The self-test tone is applied from 50 ns before the first detector sample,
        twelve detector time constants at the slowest corner, and stopped after the
        last. The bias fault is shown by the comparators' own decisions, and
-       ``power`` and ``pdcurrent`` run with a 100 ps step limit.
+       ``power`` and ``pdcurrent`` run with a 100 ps step limit. The decks with
+       ``d_cosim`` keep ngspice's truncation-error tolerance of 7 where the tone is
+       off and 1 only from 5 ns before it, and ``soa`` runs at ``reltol`` 1e-3.
      - The README's CPU table, from the whole CI run
-     - Open and listed (``ci_cpu_time``). The whole CI run of 1341c8c took 135
-       CPU-minutes, 101 of them in the self-test benches (README, CPU time).
+     - Met: the whole CI run of b98fcf3 took 88 CPU-minutes, 69 of them in the
+       self-test benches (README, CPU time; design notes, integration tolerance
+       of the XSPICE decks).
    * - D11
      - The bias loop's phase margin reads 180 degrees, since its loop gain never
        reaches 0 dB, and the margin that matters is the gain margin.

@@ -41,7 +41,7 @@ at 9.5 GHz) outside the core. `lna_core` and `lna_bias` are drawn in Magic by th
 Tcl scripts in `layout/` (`make layout`), and every bench simulates them
 extracted (capacitance only).
 
-The output tank (Lc 0.9 nH) is tuned to 9.5 GHz and drives the 50 ohm load through
+The output tank (Lc 0.75 nH) is tuned to 9.5 GHz and drives the 50 ohm load through
 a capacitive tap, so S21 peaks in the band. The cascode is kept inside its
 junction ratings by protection rather than by the load line. Two base-collector
 diodes clamp the tank to about 1 V above `feed`, which sits behind a 59 ohm feed
@@ -74,7 +74,7 @@ Every row is judged twice here. The schematic column comes from the whole
 `signoff run signoff/despike_lna.toml` at commit 4b56edb, where every block was
 still a schematic with its estimated wire loads and the coils were Lb 1.1 nH, Le
 150 pH and Lc 0.9 nH. The extracted column comes from the whole CI run of
-commit 1341c8c (`.ci/run` in a fresh clone with an empty HOME), where `lna_core` and
+commit b98fcf3 (`.ci/run` in a fresh clone with an empty HOME), where `lna_core` and
 `lna_bias` are simulated from their extracted layouts (capacitance only) and the
 coils are retuned for them (Le 210 pH, Lc 0.75 nH). The typical figure is at tt
 (1.8 V, 27 C), the worst figure is taken over the five corners, and the seeds
@@ -97,13 +97,13 @@ column gives the spread over the fixed mismatch seeds at tt. The `soa` rows are 
 | atest_tracking_mismatch | ≤ 10 % | 0.1768 to 1.047 (30 seeds) |  |  |  | 0.06028 to 1.064 (30 seeds) |
 | soa_veb_reverse | ≤ 1.0 V | 0.6744 | 0.7309 (ss_hot) | 0.6812 | 0.6864 (ff_hot) |  |
 | soa_vce | ≤ 1.6 V | 1.447 | 1.553 (ss_cold) | 1.451 | 1.557 (ss_cold) |  |
-| soa_vcb_reverse | ≤ 3.8 V | 1.38 | 1.535 (ss_cold) | 1.525 | 1.732 (ss_cold) |  |
-| soa_lv_mos | ≤ 1.32 V | 1.292 | 1.359 (ff_cold) | 1.35 | 1.416 (ff_cold) |  |
+| soa_vcb_reverse | ≤ 3.8 V | 1.38 | 1.535 (ss_cold) | 1.531 | 1.737 (ss_cold) |  |
+| soa_lv_mos | ≤ 1.32 V | 1.292 | 1.359 (ff_cold) | 1.351 | 1.418 (ff_cold) |  |
 | soa_hv_mos | ≤ 3.63 V | 1.935 | 1.939 (ss_cold) | 1.958 | 1.98 (ss_hot) |  |
 | power | ≤ 21 mW | 10.44 |  | 10.22 |  |  |
 | core_current | ≥ 4.5 and ≤ 5.5 mA | 5.006 |  | 4.888 |  |  |
-| bias_detector_current | ≤ 0.8 mA | 0.7458 |  | 0.7491 |  |  |
-| comparator_power | ≤ 0.1 mW | 0.06306 |  | 0.06304 |  |  |
+| bias_detector_current | ≤ 0.8 mA | 0.7458 |  | 0.7489 |  |  |
+| comparator_power | ≤ 0.1 mW | 0.06306 |  | 0.06295 |  |  |
 | pd_current (ff_hot only) | ≤ 10 uA |  | 5.737 (ff_hot) |  | 5.738 (ff_hot) |  |
 | function_typical | ≥ 1  | 1 |  | 1 |  |  |
 | function | ≥ 1  | 1 | 1 (every corner) | 1 | 1 (every corner) |  |
@@ -224,39 +224,38 @@ or here:
 
 ## CPU time
 
-The whole CI run of commit 1341c8c (`.ci/run` in a fresh clone with an empty HOME,
-eight cores) took 25.1 minutes and 135 CPU-minutes in all (user and system time
-of `.ci/run`), which is over the 110 CPU-minute budget. That item is listed as
-`ci_cpu_time`. The table gives each bench's runs in `signoff run
-signoff/despike_lna.toml` of that run, as the time from writing a run's deck to
-its last log line. Every run is one ngspice thread and eight ran at a time. The
-`selftest` and `soa` decks at tt, run again alone, took 241 and 202 CPU-seconds
-against 233 and 206 s in the run, so these times are close to CPU time. The two
-drawn blocks' own configurations took under a minute together. A second whole run,
-of commit 6afe4ca with only documents changed, took 138 CPU-minutes and 25.6
-minutes.
+The whole CI run of commit b98fcf3 (`.ci/run` in a fresh clone with an empty HOME,
+eight cores) took 16.5 minutes and 88 CPU-minutes in all (5221 s user and 43 s
+system time of `.ci/run`), inside the 110 CPU-minute budget. The table gives each
+bench's runs in `signoff run signoff/despike_lna.toml` of that run, as the time
+from writing a run's deck to its last log line. Every run is one ngspice thread
+and at most eight ran at a time on the eight cores. The runs add up to 85.6 of the
+88 CPU-minutes, and the two drawn blocks' own configurations took under a minute
+together.
 
 | bench | runs | minutes per run | longest run | minutes in all |
 |---|---|---|---|---|
-| sp | 5 | 0.03 | 0.03 | 0.2 |
-| noise | 5 | 0.02 | 0.03 | 0.1 |
-| iip3 | 1 | 0.27 | 0.27 | 0.3 |
-| strike | 5 | 0.50 | 0.85 | 2.5 |
-| startup | 5 | 0.16 | 0.17 | 0.8 |
-| biasloop | 5 | 0.02 | 0.05 | 0.1 |
-| atest | 35 | 0.03 | 0.05 | 1.1 |
-| soa | 5 | 3.45 | 3.82 | 17.3 |
-| power | 1 | 3.85 | 3.85 | 3.9 |
-| pdcurrent | 1 | 2.00 | 2.00 | 2.0 |
-| selftest | 10 | 3.90 | 4.23 | 39.0 |
-| selftest_faults | 10 | 6.17 | 6.80 | 61.8 |
-| planted circuit fault (selftest at tt) | 1 | 3.60 | 3.60 | 3.6 |
+| sp | 5 | 0.02 | 0.03 | 0.1 |
+| noise | 5 | 0.01 | 0.03 | 0.1 |
+| iip3 | 1 | 0.25 | 0.25 | 0.2 |
+| strike | 5 | 0.47 | 0.84 | 2.4 |
+| startup | 5 | 0.15 | 0.16 | 0.8 |
+| biasloop | 5 | 0.02 | 0.02 | 0.1 |
+| atest | 35 | 0.03 | 0.05 | 1.0 |
+| soa | 5 | 1.22 | 1.29 | 6.1 |
+| power | 1 | 1.62 | 1.62 | 1.6 |
+| pdcurrent | 1 | 1.33 | 1.33 | 1.3 |
+| selftest | 10 | 2.81 | 3.21 | 28.1 |
+| selftest_faults | 10 | 4.11 | 4.59 | 41.1 |
+| planted circuit fault (selftest at tt) | 1 | 2.63 | 2.63 | 2.6 |
 
-The self-test benches dominate. The tone now starts 50 ns before the first
-detector sample, and `power` and `pdcurrent` step at 100 ps, but most benches
-cost more per run than in the CI run at cde5221, before the core's direct input
-wiring and the detector's lift, and the design notes give what was measured of
-that. Its cause was not found.
+The self-test benches still dominate. ngspice lowers its truncation-error
+tolerance from 7 to 1 in any deck with the sequencer's `d_cosim`. The self-test
+benches now keep 1 only from 5 ns before the tone (and around the falling edges
+of `test_en` in `selftest_faults`), `power` keeps 7 throughout, and `soa` runs at
+ngspice's default `reltol` of 1e-3. Each change and what it moved are in the
+design notes (integration tolerance of the XSPICE decks). The previous whole CI
+run, of commit 1341c8c, took 135 CPU-minutes.
 
 ## Documents
 
