@@ -1231,8 +1231,10 @@ deck stops with ``stop when time > t``, sets ``xtrtol`` and resumes, with 7
 where the tone is off and 1 from 5 ns before the tone. ngspice logs each such
 pause as "doAnalyses: Too many iterations without convergence" and "run
 simulation interrupted", and then resumes; the benches say so beside the
-commands. ``power`` has no tone and keeps 7 throughout. In runs at tt through
-``signoff sim`` (schematic figures of the run folders, CPU time of the run):
+commands. ``power`` has no tone and keeps 7 throughout. The figures below are
+from runs at tt through ``signoff sim`` with the drawn blocks extracted. The CPU
+times of ``selftest`` and ``power`` are of ngspice alone on copies of those run
+folders, and those of ``selftest_faults`` are of the ``signoff sim`` runs:
 
 ==================  ====================  ===================  ===================
 bench               figure                trtol 1 throughout   by phase
@@ -1260,11 +1262,11 @@ so the logic's state after such an event can't be trusted. The bench now also
 takes 1 from 5 ns before to 5 ns after each falling edge of ``test_en``. With
 that, all ten runs of each self-test bench (five corners and five seeds) ran
 without a time reversal (``signoff sim`` of each bench, the drawn blocks
-extracted). Where the README gives figures of the CI run of 1341c8c, these agree
-with them to within 0.01 dB and 0.01 mV: gains 11.59 (ss_hot) to 14.80 dB (ff_cold), detector margins
-from 6.92 mV (ss_hot) and 12.97 to 26.15 mV over the seeds, loss margins from
--6.00 (ss_cold) to +9.01 mV (ff_cold), and +3.00 mV at the one seed that still
-passes the lowered tone. The ten runs of ``selftest`` took 2.6 and those of
+extracted). Where the README gives figures of the CI run of 1341c8c, these
+agree with them to within 0.01 dB and 0.01 mV: gains 11.59 (ss_hot) to
+14.80 dB (ff_cold), detector margins from 6.92 mV (ss_hot) and 12.97 to
+26.15 mV over the seeds, loss margins from -6.00 (ss_cold) to +9.01 mV
+(ff_cold), and +3.00 mV at the one seed that still passes the lowered tone. The ten runs of ``selftest`` took 2.6 and those of
 ``selftest_faults`` 3.9 CPU-minutes a run with eight at a time, against 3.9 and
 6.2 in that CI run.
 
@@ -1282,7 +1284,9 @@ ff_cold    1e-4 / 1e-3     1.5529 / 1.5528     1.6966 / 1.7045        1.4159 / 1
 
 ``veb_reverse_v`` and ``hv_mos_v`` moved by at most 0.1 mV. ``vce_v``, the figure
 nearest its rating, moved by 0.1 mV, and the others read up to 8 mV higher, which
-errs on the safe side. A run took about 75 CPU-seconds against 150 s alone.
+errs on the safe side. At 1e-3 the five corners took 376 CPU-seconds in all
+through ``signoff sim``, about 75 s a run, where the tt deck at 1e-4 had taken
+147 s in ngspice alone.
 
 The whole CI run of b98fcf3 with these changes took 88 CPU-minutes (5221 s user
 and 43 s system) and 16.5 minutes of wall time on eight cores, with the same
