@@ -17,20 +17,20 @@ vpd pd 0 dc 0
 xbpd pd_lv pd vdd_lv 0 sg13g2_buf_1
 xipd pd_lv_b pd vdd_lv 0 sg13g2_inv_1
 
-* loads: the core on bias and vcas, the detector on idet and vcas, the mux on bias_sense
+* loads: the core on ref and vcas, the detector on idet and vcas, the mux on bias_sense
 rsrc rf_in 0 50
 rload rf_out 0 50
 xlb rf_in in lna_coil l={l_base}
 xle emit esense lna_coil l={l_emitter}
 xlc feed tank lna_coil l={l_tank}
-xcore in bias emit esense mid vcas tank rf_out det_rf 0 vcc pd_lv feed lna_core
+xcore in ref emit esense mid vcas tank rf_out det_rf 0 vcc pd_lv feed lna_core
 xdet vcc 0 vcas det_rf idet det det_lo det_hi lna_det
 csense bias_sense 0 50f
 
 * Loop opened between the Q_a diode (loop_out) and the base line (loop_in): the
 * inductor closes it at DC, the capacitor injects at AC. The base line is a high
 * impedance, so the loop_out side sees almost none of the load it loses.
-xbias vcc 0 pd_lv pd_lv_b bias vcas idet bias_sense loop_out loop_in lna_bias
+xbias vcc 0 pd_lv pd_lv_b ref vcas idet bias_sense loop_out loop_in lna_bias
 lbreak loop_out loop_in 1e6
 vinj inject 0 dc 0 ac 1
 cinj inject loop_in 1

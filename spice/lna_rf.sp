@@ -14,10 +14,10 @@ xlb rf_in in lna_coil l={l_base}
 xle emit esense lna_coil l={l_emitter}
 xlc feed tank lna_coil l={l_tank}
 
-xcore in bias emit esense mid vcas tank rf_out det_rf vss vcc pd_lv feed lna_core
+xcore in ref emit esense mid vcas tank rf_out det_rf vss vcc pd_lv feed lna_core
 
 * the PTAT loop is closed here; the loop bench opens it at these two ports
-xbias vcc vss pd_lv pd_lv_b bias vcas idet bias_sense ptat_loop ptat_loop lna_bias
+xbias vcc vss pd_lv pd_lv_b ref vcas idet bias_sense ptat_loop ptat_loop lna_bias
 
 xdet vcc vss vcas det_rf idet det det_lo det_hi lna_det
 .ends lna_rf

@@ -8,7 +8,7 @@ C {devices/iopin.sym} -300 -760 0 1 {name=p1 lab=vcc}
 C {devices/iopin.sym} -300 -720 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} -300 -350 0 1 {name=p3 lab=pd_lv}
 C {devices/iopin.sym} -300 -250 0 1 {name=p4 lab=pd_lv_b}
-C {devices/iopin.sym} 2400 -360 0 0 {name=p5 lab=bias}
+C {devices/iopin.sym} 2400 -360 0 0 {name=p5 lab=ref}
 C {devices/iopin.sym} 2400 600 0 0 {name=p6 lab=vcas}
 C {devices/iopin.sym} 2400 900 0 0 {name=p7 lab=idet}
 C {devices/iopin.sym} 2400 -500 0 0 {name=p8 lab=bias_sense}
@@ -186,21 +186,6 @@ spiceprefix=X
 b=0
 m=1
 value=258}
-C {sg13g2_pr/rppd.sym} 1400 -460 0 0 {name=R_b
-w=1e-6
-l=7.4e-6
-model=rppd
-body=vss
-spiceprefix=X
-b=0
-m=1
-value=1.98k}
-C {sg13g2_pr/cap_cmim.sym} 1300 -460 0 0 {name=C_ref
-model=cap_cmim
-w=30e-6
-l=30e-6
-m=1
-spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 450 0 0 {name=M_vsw
 l=0.45u
 w=100u
@@ -499,12 +484,10 @@ N 1000 -410 1000 -380 {lab=ref_b}
 N 1000 -380 1080 -380 {lab=ref_b}
 C {lab_wire.sym} 1050 -380 0 0 {name=l43 sig_type=std_logic lab=ref_b}
 C {lab_wire.sym} 1120 -335 0 1 {name=l44 sig_type=std_logic lab=ref_e}
-C {gnd.sym} 1300 -430 0 0 {name=l45 lab=vss global=false}
-N 1120 -490 1300 -490 {lab=ref}
-N 1300 -490 1400 -490 {lab=ref}
+N 1120 -490 1400 -490 {lab=ref}
 C {lab_wire.sym} 1200 -490 0 0 {name=l46 sig_type=std_logic lab=ref}
-N 1400 -430 1400 -360 {lab=bias}
-N 1400 -360 2400 -360 {lab=bias}
+N 1400 -490 1400 -360 {lab=ref}
+N 1400 -360 2400 -360 {lab=ref}
 T {Qref feed: 10 units, 200 uA} 1000 -660 0 0 0.15 0.15 {}
 T {R_m 50 kohm = 25 R_b: matches the} 840 -300 0 0 0.15 0.15 {}
 T {R_b drop of Q1 base current} 840 -285 0 0 0.15 0.15 {}
@@ -512,10 +495,8 @@ T {Q_ref Nx 1 at 0.2 mA against} 1200 -330 0 0 0.15 0.15 {}
 T {Q1 Nx 10 at 5 mA} 1200 -315 0 0 0.15 0.15 {}
 T {R_ref 260 ohm: sets the 25:1} 1200 -280 0 0 0.15 0.15 {}
 T {ratio with R_E} 1200 -265 0 0 0.15 0.15 {}
-T {C_ref 1.35 pF: RF ground} 1250 -560 0 0 0.15 0.15 {}
-T {at the far end of R_b} 1250 -545 0 0 0.15 0.15 {}
-T {R_b 2 kohm: RF isolation,} 1500 -440 0 0 0.15 0.15 {}
-T {noise factor share 0.03} 1500 -425 0 0 0.15 0.15 {}
+T {ref leaves for the core, where R_b feeds Q1's base} 1500 -440 0 0 0.15 0.15 {}
+T {and C_ref holds the line at RF ground} 1500 -425 0 0 0.15 0.15 {}
 N 1720 -560 1720 -590 {lab=}
 C {vdd.sym} 1720 -590 0 0 {name=l47 lab=rail global=false}
 C {lab_pin.sym} 1680 -560 0 0 {name=l48 sig_type=std_logic lab=gate}

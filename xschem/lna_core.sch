@@ -5,11 +5,13 @@ V {}
 S {}
 E {}
 C {devices/iopin.sym} -300 -100 0 1 {name=p1 lab=in}
-C {devices/iopin.sym} -300 160 0 1 {name=p2 lab=bias}
-N -300 160 200 160 {lab=bias}
-N 200 160 200 0 {lab=bias}
+C {devices/iopin.sym} -300 160 0 1 {name=p2 lab=ref}
+N -300 160 -200 160 {lab=ref}
+N -200 160 200 160 {lab=ref}
+N 200 160 200 70 {lab=ref}
+N 200 10 200 0 {lab=bias}
 C {devices/iopin.sym} -300 120 0 1 {name=p3 lab=emit}
-C {devices/iopin.sym} -300 200 0 1 {name=p4 lab=esense}
+C {devices/iopin.sym} -300 290 0 1 {name=p4 lab=esense}
 C {devices/iopin.sym} 1800 -60 0 0 {name=p5 lab=mid}
 C {devices/iopin.sym} -300 -160 0 1 {name=p6 lab=vcas}
 C {devices/iopin.sym} 1800 -220 0 0 {name=p7 lab=tank}
@@ -24,7 +26,7 @@ C {lab_pin.sym} -220 -560 0 1 {name=l4 sig_type=std_logic lab=vcc}
 C {devices/iopin.sym} -300 -70 0 1 {name=p12 lab=pd_lv}
 C {devices/iopin.sym} 1800 -380 0 0 {name=p13 lab=feed}
 T {lna_core} -300 -720 0 0 0.5 0.5 {}
-T {Common-emitter npn with an inverse-mode cascode. Lb, Le and the tank coil Lc are outside the cell, between in and bias, emit and esense, feed and tank.} -300 -660 0 0 0.25 0.25 {}
+T {Common-emitter npn with an inverse-mode cascode. Lb, Le and the tank coil Lc are outside the cell, ahead of in, between emit and esense, and between feed and tank.} -300 -660 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -70 0 0 {name=C_in
 model=cap_cmim
 w=30e-6
@@ -233,8 +235,8 @@ T {share of the input reactance} 120 -130 0 0 0.15 0.15 {}
 N 100 10 100 40 {lab=}
 C {gnd.sym} 100 40 0 0 {name=l14 lab=vss global=false}
 N 100 -20 100 -100 {lab=in}
-T {M_pd 100/0.45 um hv: shorts in to vss in power-down,} -280 240 0 0 0.15 0.15 {}
-T {so the tone can not switch Q1 on and swing the tank} -280 255 0 0 0.15 0.15 {}
+T {M_pd 100/0.45 um hv: shorts in to vss in power-down,} -280 380 0 0 0.15 0.15 {}
+T {so the tone can not switch Q1 on and swing the tank} -280 395 0 0 0.15 0.15 {}
 N -300 -70 -160 -70 {lab=pd_lv}
 N -160 -70 -160 -50 {lab=pd_lv}
 N -160 10 -160 10 {lab=pd_gate}
@@ -262,8 +264,10 @@ T {D_in Nx 1, base-collector diode: holds Q1 reverse} 240 127 0 0 0.15 0.15 {}
 T {V_EB under 0.8 V when the tone drives the base low} 240 140 0 0 0.15 0.15 {}
 T {C_be 0.15 pF: adds to Q1 Cpi for the noise} 480 80 0 0 0.15 0.15 {}
 T {match with a 1.1 nH Lb and M_pd on in} 480 95 0 0 0.15 0.15 {}
-N -300 200 100 200 {lab=esense}
-C {lab_wire.sym} -100 200 0 0 {name=l19 sig_type=std_logic lab=esense}
+N -300 290 30 290 {lab=esense}
+N 30 290 30 200 {lab=esense}
+N 30 200 100 200 {lab=esense}
+C {lab_wire.sym} -100 290 0 0 {name=l19 sig_type=std_logic lab=esense}
 N 100 260 100 280 {lab=}
 C {gnd.sym} 100 280 0 0 {name=l20 lab=vss global=false}
 N 250 260 250 280 {lab=}
@@ -337,3 +341,23 @@ T {C_osh 0.29 pF: lower leg of the output tap,} 1100 275 0 0 0.15 0.15 {}
 T {steps the 50 ohm load up to the tank} 1100 290 0 0 0.15 0.15 {}
 T {R_osh 4 ohm rsil: loss above 20 GHz} 1100 310 0 0 0.15 0.15 {}
 T {keeps mu above 1 at 30 GHz} 1100 325 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 200 40 0 0 {name=R_b
+w=1e-6
+l=7.4e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1.98k}
+C {sg13g2_pr/cap_cmim.sym} -200 190 0 0 {name=C_ref
+model=cap_cmim
+w=30e-6
+l=30e-6
+m=1
+spiceprefix=X}
+C {gnd.sym} -200 220 0 0 {name=l36 lab=vss global=false}
+C {lab_wire.sym} -100 160 0 0 {name=l37 sig_type=std_logic lab=ref}
+T {R_b 2 kohm: RF isolation of the bias line, noise factor share 0.03;} -280 420 0 0 0.15 0.15 {}
+T {Q1's base current meets no other resistance, so M R_b on the Q_ref side matches it} -280 435 0 0 0.15 0.15 {}
+T {C_ref 1.35 pF: RF ground at the DC end of R_b, 2.7 ns with R_b} -280 455 0 0 0.15 0.15 {}
