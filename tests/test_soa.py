@@ -111,3 +111,32 @@ def test_worst_over_several_runs(tmp_path, capsys):
     for raws in (["awake.raw", "off.raw"], ["off.raw", "awake.raw"]):
         assert soa.main([str(tmp_path / "run.log"), *(str(tmp_path / raw) for raw in raws)]) == 0
         assert "veb_reverse_v = 0.8000" in capsys.readouterr().out
+
+
+def test_worst_mos_terminals_known_answer(tmp_path, capsys):
+    # drain 1.1 V, gate 0.4 V, source 0.1 V, bulk on ground: 1.1 V from drain to bulk, not 1.0 to the source
+    vectors = {"v(x1.d)": np.full_like(TIME, 1.1), "v(x1.g)": np.full_like(TIME, 0.4), "v(x1.s)": np.full_like(TIME, 0.1),
+               "v(q1c)": np.full_like(TIME, 0.5)}
+    text = listing(npn("xq", "q1c", "0", "0"), mos("xm1", "lv_nmos", "x1.d", "x1.g", "x1.s", "0"))
+    code, figures, out = run(tmp_path, text, vectors, capsys)
+    assert code == 0
+    assert figures["lv_mos_v"] == pytest.approx(1.1)
+    assert "  worst lv_mos_v between drain x1.d and bulk 0" in out.splitlines()
+
+
+@pytest.mark.parametrize("order", [("xa", "xb"), ("xb", "xa")])
+def test_worst_mos_terminals_in_either_order(tmp_path, capsys, order):
+    # xa peaks at 1.25 V gate to source late in the run, xb holds 1.2 V drain to source
+    late = np.where(TIME > 1.5e-9, 1.25, 0.3)
+    vectors = {"v(ga)": late, "v(da)": np.full_like(TIME, 0.5), "v(db)": np.full_like(TIME, 1.2),
+               "v(gb)": np.full_like(TIME, 0.6), "v(hv)": np.full_like(TIME, 2.0), "v(q1c)": np.full_like(TIME, 0.5)}
+    devices = {"xa": mos("xa", "lv_nmos", "da", "ga", "0", "0"), "xb": mos("xb", "lv_pmos", "db", "gb", "0", "db")}
+    text = listing(npn("xq", "q1c", "0", "0"), *(devices[name] for name in order), mos("xh", "hv_nmos", "hv", "0", "0", "0"))
+    code, figures, out = run(tmp_path, text, vectors, capsys)
+    assert code == 0
+    assert figures["lv_mos_v"] == pytest.approx(1.25)
+    lines = out.splitlines()
+    assert "  worst lv_mos_v: n.xa.nlv_nmos" in lines
+    assert "  worst lv_mos_v between gate ga and source 0" in lines
+    assert "  worst hv_mos_v between drain hv and gate 0" in lines
+    assert not any("between" in line and ("vce" in line or "veb" in line) for line in lines)

@@ -10,6 +10,7 @@ import numpy as np
 
 BEGIN, END = "soa-listing-begin", "soa-listing-end"
 GROUND = {"0", "gnd", "vss!", "gnd!"}
+MOS_TERMINALS = ("drain", "gate", "source", "bulk")
 
 
 class SoaError(Exception):
@@ -102,15 +103,18 @@ def voltage(vectors, node, length):
 
 # figures
 def worst(log_text, vectors):
-    """{figure: (value, device)}: the largest of each rating over every device and time."""
+    """{figure: (value, device, terminals)}: the largest of each rating over every device and time.
+
+    For a MOS, terminals names the two terminals and their nodes across which the value was seen.
+    """
     length = len(vectors.get("time", []))
     if length < 2:
         raise SoaError("the raw file has no time vector")
-    result = {name: (-np.inf, "") for name in ("veb_reverse_v", "vce_v", "vcb_reverse_v", "lv_mos_v", "hv_mos_v")}
+    result = {name: (-np.inf, "", "") for name in ("veb_reverse_v", "vce_v", "vcb_reverse_v", "lv_mos_v", "hv_mos_v")}
 
-    def keep(figure, value, device):
+    def keep(figure, value, device, terminals=""):
         if value > result[figure][0]:
-            result[figure] = (float(value), device)
+            result[figure] = (float(value), device, terminals)
 
     for name, kind, nodes in devices(log_text):
         v = [voltage(vectors, node, length) for node in nodes]
@@ -120,8 +124,9 @@ def worst(log_text, vectors):
             keep("vce_v", np.max(np.abs(collector - emitter)), name)
             keep("vcb_reverse_v", np.max(collector - base), name)
         else:
-            spread = max(np.max(np.abs(a - b)) for i, a in enumerate(v) for b in v[i + 1:])
-            keep(kind + "_v", spread, name)
+            for i, j in ((i, j) for i in range(len(v)) for j in range(i + 1, len(v))):
+                terminals = f"{MOS_TERMINALS[i]} {nodes[i]} and {MOS_TERMINALS[j]} {nodes[j]}"
+                keep(kind + "_v", np.max(np.abs(v[i] - v[j])), name, terminals)
     return result
 
 
@@ -140,11 +145,13 @@ def main(argv=None):
     except (OSError, SoaError) as error:
         print(f"soa: {error}", file=sys.stderr)
         return 1
-    for figure, (value, device) in figures.items():
+    for figure, (value, device, terminals) in figures.items():
         if device:
             print(f"{figure} = {value:.4f}")
             print(f"  worst {figure}: {device}")
-    missing = [figure for figure, (_, device) in figures.items() if not device and not figure.endswith("mos_v")]
+            if terminals:
+                print(f"  worst {figure} between {terminals}")
+    missing = [figure for figure, (_, device, _) in figures.items() if not device and not figure.endswith("mos_v")]
     if missing:
         print(f"soa: no npn13G2 gave {', '.join(missing)}", file=sys.stderr)
         return 1
