@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core lna_bias lna_det lna_cmp lna_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout picture schematic-pictures rtl synth logic venv test signoff check selftest clean strike-compare step-study crossings swing-sweep settle detlaw sigmas
+.PHONY: all netlists layout picture schematic-pictures rtl synth logic venv test signoff check selftest clean rc-study strike-compare step-study crossings swing-sweep settle detlaw sigmas
 all: netlists rtl synth layout
 
 # xschem netlists of the leaf cells
@@ -72,8 +72,16 @@ signoff: all venv
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: all test logic signoff
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; $(MAKE) rc-study CORNER=tt || status=1; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# The drawn blocks extracted with wire resistance against sign-off's capacitance only:
+# sp, startup, power and atest at one corner, and each net's series resistance.
+# CI runs it at tt, other corners run outside CI.
+CORNER ?= tt
+RC_JOBS ?= 4
+rc-study: all venv
+	$(VENV)/bin/python tools/rc_study.py --corner $(CORNER) --jobs $(RC_JOBS)
 
 # logic
 RTL := rtl/selftest_seq.sv

@@ -1389,3 +1389,101 @@ new tap lengths) was made on the old detector sheet and then drawn into the new
 one, to the right of the reference taps, with the sheet's pins moved out to make
 room. The netlist of the new sheet is identical to that of the old sheet with the
 lift, after R_lo_lift was turned so that its first terminal stays on ``lift``.
+
+Wire resistance study
+---------------------
+
+Sign-off extracts the drawn blocks with capacitance only, so a layout can pass
+every row with tens of ohms in series with R_E. ``make rc-study`` (``CORNER=tt`` by
+default) checks the wire resistance on its own. It writes a copy of the macro's
+configuration to ``build/rc-study/CORNER/``, in which every ``[[cell]]`` entry with a
+layout (today ``lna_core`` and ``lna_bias``) gets ``parasitics = "rc"``. It then runs
+``sp``, ``startup``, ``power`` and ``atest`` through ``signoff sim`` on the original and
+on the copy, one ngspice thread per run and at most ``RC_JOBS`` (4) runs at a time,
+and prints every figure with capacitance only, with resistance, and the change. The
+study fails when a limited figure moves too far:
+
+=========================  ============================================
+figure                     largest change allowed
+=========================  ============================================
+``sp.s21_db``              0.5 dB
+``sp.core_ma``             5% of the capacitance-only value
+``power.core_ma``          5% of the capacitance-only value
+``atest.track_error_pct``  1 percentage point
+=========================  ============================================
+
+A run that fails, a figure line that does not parse, or a limited figure that is
+missing or not a number also fails the study. Note that ``signoff sim`` exits 1 when
+a row is missed, which the copy with resistance may well do, so the study judges
+the printed figures and counts only other exit codes as failed runs. By default
+``signoff sim`` works in ``build/signoff/NAME.sim.BENCH``, so two runs of one bench
+of one configuration would share a folder. Each run of the study therefore gets its
+own ``--out`` folder under ``build/rc-study/CORNER/``. ``make check`` runs the study at
+tt after ``signoff``. Other corners run outside CI, for example ``make rc-study
+CORNER=ss_hot``.
+
+The study also runs ``signoff extract`` on the copy and prints a table of each
+drawn block's nets (``tools/net_resistance.py``). For every net it gives the
+effective resistance from the port node to the farthest device terminal and to all
+the terminals joined together. The wire resistors form meshes, so both come from
+the net's conductance matrix and not from single resistors. Magic gives npn13G2
+wiring no resistance, so npn terminals always sit on the port node and read 0 ohm.
+The table lists them in a column of their own. The body terminal of each resistor
+reaches vss only through the substrate (1 to 3 kOhm here), so those terminals are
+left out of the figures.
+
+On the core and bias of this revision (the core routed to Metal3 tracks and Metal4
+trunks) the study fails at tt:
+
+=========================  ================  ===============  ===============
+figure                     capacitance only  with resistance  change
+=========================  ================  ===============  ===============
+``sp.s21_db``              14.119            -10.692          -24.811 dB
+``sp.core_ma``             4.8885            1.1982           -75.49%
+``power.core_ma``          4.8879            1.1981           -75.49%
+``atest.track_error_pct``  0.00042636        2281.4           +2281.4 points
+``sp.s11_max_db``          -13.048           -6.1056          +6.94 dB
+``startup.settle_ns``      73.182            63.234           -9.95 ns
+``power.total_mw``         10.22             3.2242           -7.00 mW
+=========================  ================  ===============  ===============
+
+The core's nets, with the schematic names of the devices found from their models
+and sizes:
+
+============  ===========================  =========  ================  =========================
+net           farthest terminal            to it      all wired joined  on the port node
+============  ===========================  =========  ================  =========================
+``pd_gate``   R_pdg                        108.0 ohm  8.7 ohm           M_pd, one gate
+``pd_lv``     R_pdg                        84.0 ohm   84.0 ohm
+``osh``       R_osh                        72.0 ohm   72.0 ohm          C_osh
+``vss``       M_pd bulk                    63.6 ohm   5.9 ohm           every npn substrate
+``out``       R_sh                         59.1 ohm   11.6 ohm
+``vcc``       R_feed                       58.2 ohm   58.2 ohm
+``feed``      R_feed                       54.9 ohm   11.6 ohm          D_cl1, D_cl2
+``esense``    one R_E strip                52.5 ohm   34.0 ohm
+``in``        M_pd, one source             35.3 ohm   0.03 ohm
+``det_rf``    C_tap                        23.5 ohm   13.0 ohm
+``tank``      C_tap                        23.0 ohm   12.8 ohm          Q2, Q2b, D_cl1, D_cl2
+``vcas``      C_vcas                       20.0 ohm   20.0 ohm          Q2, Q2b
+``emit``      C_be                         6.2 ohm    6.2 ohm           Q1, D_in
+``bias``      C_be                         2.4 ohm    0.07 ohm          Q1, D_in
+``mid``       none                         0          0                 Q1, Q2, Q2b
+============  ===========================  =========  ================  =========================
+
+In the bias the largest are ``start`` (151 ohm to an NMOS source), ``pd_hv`` (129
+ohm), ``hold_top`` (125 ohm), ``pd_hv_b`` (122 ohm), ``hold_bot`` (112 ohm), ``ref``
+(109 ohm) and ``ptat_e`` (104 ohm to its rppd). Its supplies reach their farthest
+terminal through 73 ohm (``vcc``) and 84 ohm (``vss``). The rppd and rhigh chains sit
+about 31 ohm from each node between two of their strips.
+
+A whole ``make rc-study CORNER=tt RC_JOBS=3`` took 367 s of user and 7 s of system
+time, and 3.1 minutes, on the eight-core machine shared with other work. The two
+``power`` runs took 125 s (capacitance only) and 183 s (with resistance), the two
+``startup`` runs 14 and 22 s, and ``sp`` and ``atest`` under 10 s each.
+
+The ``soa`` script now names, beside the worst lv and hv MOS, the two terminals and
+nodes across which the worst voltage was seen. ``signoff sim signoff/despike_lna.toml
+soa --corner ff_cold`` on this revision gives 1.4184 V on the NMOS of the kit
+inverter ``xipc`` (``sg13g2_inv_1``), from its drain on ``pd_lv_b`` to its source on
+ground. The worst hv MOS (1.9347 V) is an NMOS in the bias, from its gate on
+``pd_lv_b`` to its source on ``pd_hv``.

@@ -146,6 +146,20 @@ These come from `signoff run signoff/lna_core.toml` and `signoff run
 signoff/lna_bias.toml` in the same CI run. The layout pictures are
 `doc/lna_core_layout.png` and `doc/lna_bias_layout.png`.
 
+### Wire resistance
+
+Sign-off extracts the drawn blocks with capacitance only, which hides their wire
+resistance. `make rc-study` therefore extracts `lna_core` and `lna_bias` once more
+with resistance, runs `sp`, `startup`, `power` and `atest` on both extractions, and
+fails when the resistance moves S21, the core current or the test-pin tracking
+error beyond its limit. It also prints each net's series resistance. The design
+notes (wire resistance study) give the limits and the figures.
+
+The core and bias of this revision fail it at tt. With resistance the core current
+falls from 4.89 to 1.20 mA and S21 from 14.12 to -10.69 dB, and the tracking error
+rises from 0.0004% to 2281%, because `esense` reaches R_E's strips through 34 ohm of
+wiring. Sign-off passes the same layouts.
+
 ### Strike on the inverse-mode cascode
 
 `make strike-compare` strikes the inverse-mode core at `mid` and a forward-mode
@@ -205,15 +219,18 @@ machine:
 `make check` is the test command. It netlists the schematics, draws the two
 layouts, compiles and synthesises the sequencer, runs the Python tests and the
 Icarus testbenches, runs `signoff run` whole on every configuration in `signoff/`
-(`despike_lna`, `lna_core` and `lna_bias`), and prints the open items in
+(`despike_lna`, `lna_core` and `lna_bias`), runs the wire resistance study at tt
+(`make rc-study`, see Wire resistance), and prints the open items in
 `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. While
-items stay in `signoff/pending`, the best that run can give is SIGNOFF OPEN.
+items stay in `signoff/pending`, the best that run can give is SIGNOFF OPEN. A
+failed wire resistance study fails `make check` whatever sign-off says.
 
 These targets run outside CI, and their results are recorded in the design notes
 or here:
 
 | target | what it runs |
 |---|---|
+| `make rc-study CORNER=ss_hot` | the wire resistance study at another corner (CI runs it at tt) |
 | `make swing-sweep` | output swing against input drive at tt, ff_cold and ss_cold, and the drive at which it saturates |
 | `make strike-compare` | the strike bench on the inverse-mode core and on a forward-mode copy made by `variants/forward_mode.patch` (`CORNER=` picks the corner) |
 | `make step-study` | one npn13G2 at the cascode's operating point, AC against transient at five step limits |
