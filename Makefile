@@ -39,7 +39,7 @@ build/layout/npn13G2_nx10.gds: layout/npn_cell.py
 
 picture: doc/lna_bias_layout.png doc/lna_core_layout.png
 doc/lna_bias_layout.png: build/layout/lna_bias.gds layout/plot.py
-	klayout -zz -r layout/plot.py -rd source=$< -rd target=$@ -rd width=700 -rd height=1200
+	klayout -zz -r layout/plot.py -rd source=$< -rd target=$@ -rd width=1000 -rd height=750
 doc/lna_core_layout.png: build/layout/lna_core.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd source=$< -rd target=$@ -rd width=1200 -rd height=650
 
