@@ -32,7 +32,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resistor_layers.py
 	klayout -b -r layout/resistor_layers.py -rd source=build/layout/$*_raw.gds -rd target=$@
 
 # the core's Nx 10 npn13G2 comes from the kit's KLayout PCell
-build/layout/lna_core.gds: build/layout/npn13G2_nx10.gds
+build/layout/lna_core.gds: build/layout/npn13G2_nx10.gds layout/rf.tcl
 build/layout/npn13G2_nx10.gds: layout/npn_cell.py
 	@mkdir -p build/layout
 	klayout -b -r layout/npn_cell.py -rd pdk=$(PDK_ROOT)/ihp-sg13g2 -rd target=$@

@@ -1,4 +1,4 @@
-# lna_core layout, drawn in Magic from the kit's devices
+# lna_core layout: the RF core drawn by hand from the kit's devices
 set out [lindex $argv end]
 
 gds readonly true
@@ -6,11 +6,13 @@ gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 gds read npn13G2_nx10.gds
 
 source [file join [file dirname [info script]] draw.tcl]
+source [file join [file dirname [info script]] rf.tcl]
 
-# Devices
+# Kit cells
 
 set cell(r_e) [poly_res rppd 17 0.5]
 set cell(r_feed) [poly_res rppd 10 2]
+set cell(r_b) [poly_res rppd 1 7.4]
 set cell(r_sh) [poly_res rppd 2 1.2]
 set cell(r_pdg) [poly_res rppd 0.5 3.3]
 set cell(r_osh) [magic::gencell_makecell sg13g2::rsil w 4 l 1 bar 0 guard 0]
@@ -22,198 +24,408 @@ foreach {key size} {c_30 30 c_be 10 c_out 14 c_tap 5 c_dsh 9.4 c_pdg 20} {
 load lna_core -force
 box values 0 0 0 0
 
-# Routing plan
-# As in the bias, terminals drop on metal2 to metal3 tracks, which meet metal4
-# trunks at the left. The cascode row is wired inside its own channels. The
-# input nets (in, bias, emit) have no trunks. They are wired directly under Q1,
-# where their ports are labelled.
+# Geometry of the devices
+# An npn13G2 bar is given for a cell whose first emitter sits at ex,ey, with
+# the collector above the emitters (side 1) or below them (side -1).
 
-# The RF trunks alternate with quiet ones, and sit 2 um apart, to keep the
-# mid and tank trunks from coupling.
-set nets {vss vcc pd_lv esense vcas mid feed tank osh out det_rf pd_gate}
-set ports {esense mid vcas tank out det_rf vss vcc pd_lv feed}
-set left [bus $nets 2.0]
+proc bar {part ex ey side} {
+    lassign [dict get {
+        emitter {-0.925 17.575 -0.785 0.77}
+        collector {-0.925 17.575 1.02 1.46}
+        base {-0.975 17.625 -1.26 -1.02}
+    } $part] left right low high
+    if {$side < 0} {
+        lassign [list [expr {-$high}] [expr {-$low}]] low high
+    }
+    return [list [expr {$ex + $left}] [expr {$ey + $low}] [expr {$ex + $right}] [expr {$ey + $high}]]
+}
 
-# Row 1: Q2, Q1, Q2b, then the clamps
-# The Nx 10 cell has its first emitter 3.28 um right of and 3.26 um above its
-# Magic corner, and the others at a pitch of 1.85 um.
+proc hbt {name ex ey side} {
+    if {$side > 0} {
+        put npn13G2_nx10 $name [expr {$ex - 3.28}] [expr {$ey - 3.26}]
+    } else {
+        put npn13G2_nx10 $name [expr {$ex - 3.28}] [expr {$ey - 3.71}] v
+    }
+}
 
-set y_row 10.0
-set ey [expr {$y_row + 3.26}]
-channel row_below [expr {$ey - 4.4}] -1 {bias vcas tank}
-channel row_above [expr {$ey + 4.4}] 1 {feed tank mid}
-set row_top [expr {$ey + 4.4 + 3}]
+# an rppd or rsil placed by its centre; returns its two heads as
+# {x1 y1 x2 y2} boxes of metal1, upper head first
+proc strip {key name xc yc w l} {
+    global cell
+    set half [expr {$l / 2.0}]
+    set edge [expr {$key eq "r_osh" ? 0.35 : 0.43}]
+    put $cell($key) $name [expr {$xc - $w / 2.0}] [expr {$yc - $half - $edge}]
+    set heads {}
+    foreach sign {1 -1} {
+        set near [expr {$yc + $sign * ($half + 0.095)}]
+        set far [expr {$yc + $sign * ($half + $edge - 0.045)}]
+        lappend heads [list [expr {$xc - $w / 2.0 + 0.02}] [expr {min($near, $far)}] \
+            [expr {$xc + $w / 2.0 - 0.02}] [expr {max($near, $far)}]]
+    }
+    return $heads
+}
 
-# an Nx 10 npn, its bars tapped between the emitters, its emitter strap risen
-# to its track at three points unless the caller wires it
-proc npn10 {name x collector base {emitter ""}} {
-    global ey
-    place npn13G2_nx10 $name $x [expr {$ey - 3.26}]
-    set e0 [expr {$x + 3.28}]
-    for {set k 0} {$k < 10} {incr k} {
-        set xe [expr {$e0 + $k * 1.85}]
-        via 2 $xe $ey
-        if {$k < 9} {
-            set xm [expr {$xe + 0.925}]
-            tap $xm [expr {$ey + 1.23}] row_above $collector
-            tap $xm [expr {$ey - 1.24}] row_below $base
+# a MIM placed by its lower left corner; returns {x1 y1 x2 y2} of its MIM layer
+proc mim {key name x y {turn ""}} {
+    global cell
+    lassign [put $cell($key) $name $x $y $turn] x1 y1 x2 y2
+    return [list [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] [expr {$x2 - 0.6}] [expr {$y2 - 0.6}]]
+}
+
+# metal1 grown from a bar by the given extent, cut to metal2 over the growth
+proc strap {box side extent} {
+    lassign $box x1 y1 x2 y2
+    if {$side > 0} {
+        set y3 [expr {$y1 + $extent}]
+        rect metal1 $x1 $y1 $x2 $y3
+        rect metal2 $x1 $y1 $x2 $y3
+        rect via1 [expr {$x1 + 0.065}] [expr {$y1 + 0.07}] [expr {$x2 - 0.065}] [expr {$y3 - 0.07}]
+    } else {
+        set y3 [expr {$y2 - $extent}]
+        rect metal1 $x1 $y3 $x2 $y2
+        rect metal2 $x1 $y3 $x2 $y2
+        rect via1 [expr {$x1 + 0.065}] [expr {$y3 + 0.07}] [expr {$x2 - 0.065}] [expr {$y2 - 0.07}]
+    }
+}
+
+set top 108.0
+set top 108.0
+
+# Transistor column
+# Q1 sits below the top edge with its collector down to Q2 and Q2b, which
+# face it. The clamps sit under them, their bases and emitters up to the tank.
+
+set ex1 67.28
+set ey1 76.0
+set ey2 68.0
+set eyc 56.0
+set x_q2b 92.88
+hbt Q1 $ex1 $ey1 -1
+hbt Q2 $ex1 $ey2 1
+hbt Q2b $x_q2b $ey2 1
+hbt D_cl1 $ex1 $eyc -1
+hbt D_cl2 $x_q2b $eyc -1
+mark Q1 [expr {$ex1 + 8.3}] $ey1
+mark Q2 [expr {$ex1 + 8.3}] $ey2
+mark Q2b [expr {$x_q2b + 8.3}] $ey2
+mark D_cl [expr {$ex1 + 8.3}] $eyc
+set x_left [expr {$ex1 - 0.925}]
+set x_right [expr {$x_q2b + 17.575}]
+
+# substrate ties beside the columns
+tie 62.85 52.4 63.45 89.4
+tie 87.9 52.4 88.5 79.4
+tie 113.5 52.4 114.1 71.6
+
+# mid: Q1's collector down, Q2's and Q2b's up, one plate between
+strap [bar collector $ex1 $ey1 -1] -1 1.43
+foreach x [list $ex1 $x_q2b] {
+    strap [bar collector $x $ey2 1] 1 1.43
+}
+rect metal2 $x_left [expr {$ey2 + 1.02}] $x_right [expr {$ey1 - 1.02}]
+rect metal3 $x_left [expr {$ey2 + 1.4}] $x_right [expr {$ey1 - 1.4}]
+rect via2 [expr {$x_left + 0.065}] [expr {$ey2 + 1.46}] [expr {$x_right - 0.065}] [expr {$ey1 - 1.46}]
+port_label mid metal2 [expr {$ex1 + 8.3}] [expr {$ey1 - 1.8}]
+
+# emit: Q1's emitter bar up a strap of metal3 to metal5 to the top edge,
+# with TopMetal1 and TopMetal2 added above C_be
+lassign [bar emitter $ex1 $ey1 -1] x1 y1 x2 y2
+rect via2 [expr {$x1 + 0.065}] [expr {$y1 + 0.07}] [expr {$x2 - 0.065}] [expr {$y1 + 1.485}]
+slab 3 5 $x1 $y1 $x2 $top
+slab 5 7 $x1 93.5 $x2 $top
+port_label emit metal3 [expr {$ex1 + 8.3}] $ey1
+set x_strap $x2
+
+# bias: Q1's base bar up to a metal2 strip, which runs left to the bias stack
+set base [bar base $ex1 $ey1 -1]
+strap $base 1 1.08
+set y_base [expr {$ey1 + 1.05}]
+rect metal2 44.5 $y_base [lindex $base 2] [expr {$y_base + 3.95}]
+slab 2 6 44.5 $y_base 50.5 [expr {$y_base + 3.95}]
+
+# tank: Q2's and Q2b's emitter bars, and the clamps' bases and emitters,
+# up to one plate that climbs to TopMetal2
+foreach x [list $ex1 $x_q2b] {
+    lassign [bar emitter $x $ey2 1] x1 y1 x2 y2
+    rect via2 [expr {$x1 + 0.065}] [expr {$y2 - 1.485}] [expr {$x2 - 0.065}] [expr {$y2 - 0.07}]
+    set base [bar base $x $eyc -1]
+    strap $base 1 1.08
+    lassign [bar emitter $x $eyc -1] x1 y1 x2 y2
+    rect metal2 [lindex $base 0] $y1 [lindex $base 2] [expr {[lindex $base 1] + 1.08}]
+    rect via2 [expr {$x1 + 0.065}] [expr {$y1 + 0.07}] [expr {$x2 - 0.065}] [expr {[lindex $base 1] + 1.01}]
+}
+set y_tank [lindex [bar emitter $ex1 $eyc -1] 1]
+set y_tank_top [lindex [bar emitter $ex1 $ey2 1] 3]
+slab 3 7 $x_left $y_tank $x_right $y_tank_top
+port_label tank metal3 [expr {$ex1 + 8.3}] $ey2
+
+# vcas: Q2's and Q2b's base bars down to a metal2 strip, left to the vcas stack
+foreach x [list $ex1 $x_q2b] {
+    strap [bar base $x $ey2 1] -1 1.08
+}
+set y_vcas [expr {$ey2 - 1.05}]
+rect metal2 57.2 [expr {$y_vcas - 3.95}] [lindex [bar base $x_q2b $ey2 1] 2] $y_vcas
+slab 2 6 57.2 [expr {$y_vcas - 3.95}] 61.6 $y_vcas
+
+# feed at the clamps: collectors down to a metal2 and metal3 strip, then a
+# stack at its right end
+foreach x [list $ex1 $x_q2b] {
+    strap [bar collector $x $eyc -1] -1 1.43
+}
+set y_feed [expr {$eyc - 1.02}]
+rect metal2 $x_left [expr {$y_feed - 3.98}] $x_right $y_feed
+rect metal3 $x_left [expr {$y_feed - 3.98}] 116.0 [expr {$y_tank - 0.62}]
+rect via2 [expr {$x_left + 0.065}] [expr {$y_feed - 3.91}] [expr {$x_right - 0.065}] [expr {$y_tank - 0.69}]
+slab 3 6 112.2 [expr {$y_feed - 3.98}] 117.0 [expr {$y_feed - 1.5}]
+
+# Input side
+# C_in's lower plate reaches the bias stack on metal5, C_be sits on the
+# emitter strap with its upper plate across to the same stack on TopMetal1.
+
+lassign [mim c_30 C_in 12.0 61.3] x1 y1 x2 y2
+mark C_in [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+rect metal5 43.0 $y_base 50.5 85.0
+lassign [mim c_be C_be 69.8 80.5] x1 y1 x2 y2
+mark C_be [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+rect metal6 44.5 79.0 [expr {$x1 + 1.1}] [expr {$y2 + 0.6}]
+
+# D_in beside the bias stack: collector down to the base strip, base and
+# emitter across to the emitter strap on metal3
+set ex 54.78
+set ey 86.21
+put npn13G2 D_in [expr {$ex - 3.28}] [expr {$ey - 3.71}] v
+mark D_in $ex [expr {$ey + 4.5}]
+rect metal1 [expr {$ex - 0.925}] [expr {$ey - 2.21}] [expr {$ex + 0.925}] [expr {$ey - 1.01}]
+rect via1 [expr {$ex - 0.86}] [expr {$ey - 2.14}] [expr {$ex + 0.86}] [expr {$ey - 1.08}]
+rect metal2 [expr {$ex - 0.925}] [expr {$y_base + 3.9}] [expr {$ex + 0.925}] [expr {$ey - 1.04}]
+rect metal1 [expr {$ex - 0.975}] [expr {$ey + 1.02}] [expr {$ex + 0.975}] [expr {$ey + 2.09}]
+rect via1 [expr {$ex - 0.91}] [expr {$ey + 1.09}] [expr {$ex + 0.91}] [expr {$ey + 2.02}]
+rect metal2 [expr {$ex - 0.975}] [expr {$ey - 0.77}] [expr {$ex + 0.975}] [expr {$ey + 2.09}]
+rect metal3 [expr {$ex - 0.975}] [expr {$ey - 0.77}] [expr {$ex1 - 0.8}] [expr {$ey + 2.09}]
+rect via2 [expr {$ex - 0.91}] [expr {$ey - 0.7}] [expr {$ex + 0.91}] [expr {$ey + 2.02}]
+tie 58.6 82.6 59.2 89.4
+rect metal1 58.6 88.8 63.45 89.4
+
+# R_b hangs from the base strip; its far end climbs to TopMetal1 and runs
+# down to C_ref
+strip r_b R_b 52.5 72.975 1 7.4
+mark R_b 54.8 71.0
+slab 2 6 51.1 66.6 53.9 69.2
+rect metal6 51.1 53.5 53.9 69.2
+rect metal6 41.0 53.5 53.9 55.6
+lassign [mim c_30 C_ref 12.0 25.0] x1 y1 x2 y2
+mark C_ref [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+rect metal6 0 38.0 14.0 42.0
+port_label ref metal6 0.5 40.0
+
+# M_pd at the top left: drains to a metal2 bar below it and down into
+# C_in's upper plate, sources to its ring, gate along the edges to R_pdg
+set x_pd 1.96
+set y_pd 95.46
+put $cell(m_pd) M_pd $x_pd $y_pd
+mark M_pd [expr {$x_pd + 4.66}] [expr {$y_pd + 5.59}]
+for {set k 0} {$k <= 10} {incr k} {
+    set x [expr {$x_pd + 0.51 + $k * 0.83}]
+    if {$k % 2 == 0} {
+        rect metal2 [expr {$x - 0.1}] [expr {$y_pd - 2.06}] [expr {$x + 0.1}] [expr {$y_pd + 3.1}]
+    } else {
+        rect metal2 [expr {$x - 0.1}] [expr {$y_pd - 0.32}] [expr {$x + 0.1}] [expr {$y_pd + 3.1}]
+        rect metal1 [expr {$x - 0.22}] [expr {$y_pd - 0.32}] [expr {$x + 0.22}] [expr {$y_pd + 0.08}]
+        rect metal2 [expr {$x - 0.22}] [expr {$y_pd - 0.32}] [expr {$x + 0.22}] [expr {$y_pd + 0.08}]
+        rect via1 [expr {$x - 0.15}] [expr {$y_pd - 0.25}] [expr {$x + 0.15}] [expr {$y_pd + 0.05}]
+    }
+}
+set y_drain [expr {$y_pd - 2.06}]
+rect metal2 [expr {$x_pd + 0.3}] [expr {$y_drain - 0.6}] 11.3 $y_drain
+slab 2 5 7.5 90.2 11.3 $y_drain
+rect metal6 0 90.2 14.0 $y_drain
+rect via5 7.85 90.55 10.95 [expr {$y_drain - 0.35}]
+port_label in metal6 0.5 92.0
+set x [expr {$x_pd + 0.925}]
+set y [expr {$y_pd + 10.81}]
+rect via1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+rect metal2 [expr {$x - 0.22}] [expr {$y - 0.105}] [expr {$x + 0.22}] 107.7
+rect metal2 0.3 107.1 [expr {$x + 0.22}] 107.7
+rect via2 0.4 107.15 1.0 107.65
+rect metal3 0.3 10.5 1.1 107.7
+
+# R_pdg and C_pdg at the lower left, pd_lv on the left edge
+lassign [strip r_pdg R_pdg 4.0 15.0 0.5 3.3] upper lower
+mark R_pdg 6.0 15.0
+rect metal2 0 [lindex $upper 1] [lindex $upper 2] [lindex $upper 3]
+port_label pd_lv metal2 0.5 [expr {([lindex $upper 1] + [lindex $upper 3]) / 2}]
+rect metal2 [lindex $lower 0] 11.0 [lindex $lower 2] [lindex $lower 3]
+rect metal2 [lindex $lower 0] 9.0 9.5 11.6
+slab 2 6 5.5 9.0 9.5 13.0
+rect metal3 0.3 10.5 9.5 11.3
+rect metal6 5.5 9.0 14.0 13.0
+lassign [mim c_pdg C_pdg 12.0 0.5] x1 y1 x2 y2
+mark C_pdg [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+
+# vcas: the stack's TopMetal1 down into C_vcas, and on to the bottom edge
+lassign [mim c_30 C_vcas 56.0 20.0] x1 y1 x2 y2
+mark C_vcas [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+rect metal6 57.2 45.0 61.6 $y_vcas
+rect metal6 60.0 0 64.0 25.0
+port_label vcas metal6 62.0 0.5
+
+# R_E: four strips in two columns. The sense bar between the rows feeds the
+# facing heads, with the esense label at its centre. The outer bars climb to
+# a metal4 and metal5 plate over the whole block, whose centre is the vss
+# label, and the plane reaches that label from above on TopMetal. A tongue
+# takes the sense bar up to Le at the top edge.
+set x_re1 99.0
+set x_re2 117.4
+set y_lo 81.945
+set y_hi 99.0
+foreach {name x y} [list R_E1 $x_re1 $y_lo R_E2 $x_re2 $y_lo R_E3 $x_re1 $y_hi R_E4 $x_re2 $y_hi] {
+    strip r_e $name $x $y 17 0.5
+}
+set x_mid [expr {($x_re1 + $x_re2) / 2}]
+set y_mid [expr {($y_lo + $y_hi) / 2}]
+mark R_E $x_mid [expr {$y_hi + 3.5}]
+set x1 [expr {$x_re1 - 8.48}]
+set x2 [expr {$x_re2 + 8.48}]
+set bars [list 75.6 [expr {$y_lo - 0.345}] [expr {$y_lo + 0.345}] [expr {$y_hi - 0.345}] \
+    [expr {$y_hi + 0.345}] 107.4]
+# The plate is cut by two slits, bridged at mid height, to stay under 30 um.
+set cuts [list $x1 [expr {$x_mid - 8.2}] [expr {$x_mid - 7.2}] [expr {$x_mid + 7.2}] \
+    [expr {$x_mid + 8.2}] $x2]
+foreach {lo hi} $bars side {outer inner outer} {
+    foreach layer {metal1 metal2 metal3} {
+        rect $layer $x1 $lo $x2 $hi
+    }
+    rect via1 [expr {$x1 + 0.1}] [expr {$lo + 0.65}] [expr {$x2 - 0.1}] [expr {$hi - 0.65}]
+    rect via2 [expr {$x1 + 0.1}] [expr {$lo + 0.1}] [expr {$x2 - 0.1}] [expr {$hi - 0.1}]
+    if {$side eq "outer"} {
+        foreach {left right} $cuts {
+            rect via3 [expr {$left + 0.2}] [expr {$lo + 0.1}] [expr {$right - 0.2}] [expr {$hi - 0.1}]
         }
     }
-    hwire metal3 $ey [expr {$e0 - 0.22}] [expr {$e0 + 16.87}] 0.6
-    if {$emitter ne ""} {
-        foreach k {1 5 8} {
-            set xe [expr {$e0 + $k * 1.85}]
-            via 3 $xe $ey
-            vwire metal4 $xe $ey $::track(row_above,$emitter) 0.6
-            land $xe row_above $emitter
-        }
-    }
-    return [expr {$x + 23.21}]
 }
-
-set x [npn10 Q2 [expr {$left + 2.0}] mid vcas tank]
-set x_q1 [expr {$x + 3.0}]
-set x [npn10 Q1 $x_q1 mid bias]
-set x [npn10 Q2b [expr {$x + 3.0}] mid vcas tank]
-set x [npn10 D_cl1 [expr {$x + 6.0}] feed tank tank]
-set x [npn10 D_cl2 [expr {$x + 3.0}] feed tank tank]
-
-# Input block under Q1: M_pd, C_in, C_be, D_in
-# C_in's right edge sits under Q1's second and third emitters, where the base
-# track drops on metal5 into C_in's lower plate. C_be lies under the right
-# half of Q1, whose emitter strap drops on metal4 to C_be's lower plate.
-
-set e0 [expr {$x_q1 + 3.28}]
-channel input_above [expr {$track(row_below,tank) - 1.0}] -1 {pd_gate}
-set block_top [expr {$track(input_above,pd_gate) - 1.2}]
-
-set x_in [expr {$e0 + 4.5 - 31.2}]
-lassign [place $cell(c_30) C_in $x_in [expr {$block_top - 31.2}]] in_x1 in_y1 in_x2 in_y2
-lassign [place $cell(c_be) C_be [expr {$in_x2 + 3.0}] [expr {$block_top - 11.2}]] \
-    be_x1 be_y1 be_x2 be_y2
-
-# base track into C_in's lower plate, and C_be's upper plate over to it
-set y_bias $track(row_below,bias)
-foreach k {1 2} {
-    set xe [expr {$e0 + $k * 1.85}]
-    stack 3 5 $xe $y_bias
-    lappend span(row_below,bias) $xe
+foreach {left right} $cuts {
+    slab 4 5 $left 75.6 $right 107.4
 }
-rect metal5 [expr {$e0 + 1.35}] [expr {$in_y2 - 0.5}] [expr {$e0 + 4.2}] [expr {$y_bias + 0.5}]
-set x_strap [expr {$e0 + 2.775}]
-set y_bridge [expr {$block_top + 2.5}]
-set be_mid [expr {($be_x1 + $be_x2) / 2.0}]
-vwire metal6 $be_mid [expr {($be_y1 + $be_y2) / 2.0}] [expr {$y_bridge + 1.0}] 2.0
-hwire metal6 $y_bridge $x_strap $be_mid 2.0
-via 5 $x_strap $y_bridge
-port_label bias metal5 $x_strap [expr {$y_bridge - 1.5}]
-
-# emitter strap down to C_be's lower plate, and D_in's emitter to the same bar
-set y_emit [expr {$be_y2 + 0.5}]
-set x_din [expr {$be_x2 + 2.5}]
-place npn13G2 D_in $x_din [expr {$block_top - 6.97}]
-set xc [expr {$x_din + 3.28}]
-set yc [expr {$block_top - 6.97 + 3.26}]
-rect metal5 [expr {$e0 + 10.6}] [expr {$be_y2 - 0.5}] [expr {$e0 + 15.3}] [expr {$be_y2 + 1.0}]
-foreach k {6 8} {
-    set xe [expr {$e0 + $k * 1.85}]
-    via 3 $xe $ey
-    vwire metal4 $xe $y_emit $ey 0.6
-    via 4 $xe $y_emit
+foreach {left right} [lrange $cuts 1 end-1] {
+    slab 4 5 $left [expr {$y_mid - 4.5}] $right [expr {$y_mid + 4.5}]
 }
-hwire metal4 $y_emit [expr {$e0 + 6 * 1.85}] $xc 0.6
-vwire metal4 $xc $yc $y_emit 0.6
-port_label emit metal4 $xc $y_emit
-
-# D_in: collector to the base track, base joined to the emitter on metal2
-tap [expr {$xc + 0.5}] [expr {$yc + 1.23}] row_below bias
-pad metal1 [expr {$xc - 0.5}] [expr {$yc - 1.24}] 0.44
-pad via1 [expr {$xc - 0.5}] [expr {$yc - 1.24}] 0.3
-rect metal2 [expr {$xc - 0.72}] [expr {$yc - 1.46}] [expr {$xc - 0.28}] [expr {$yc + 0.22}]
-rect metal2 [expr {$xc - 0.72}] [expr {$yc - 0.22}] [expr {$xc + 0.22}] [expr {$yc + 0.22}]
-stack 2 4 $xc $yc
-
-# M_pd at the left of C_in, its drains up to C_in's upper plate on TopMetal1
-place $cell(m_pd) M_pd [expr {$in_x1 - 4.0 - 9.78}] [expr {$block_top - 11.64}]
-channel input_below [expr {$block_top - 11.64 - 1.2}] -1 {in vss}
-mos M_pd 10 input_below input_above in pd_gate vss
-set x_stack [expr {$in_x1 - 1.5}]
-set y_in $track(input_below,in)
-stack 3 6 $x_stack $y_in
-lappend span(input_below,in) $x_stack
-hwire metal6 $y_in $x_stack [expr {($in_x1 + $in_x2) / 2.0}] 2.0
-port_label in metal6 $x_stack $y_in
-
-# Row 2: resistors, R_E's four strips centred on Q1
-
-set below {vss vcc pd_gate}
-set y_res [expr {$row_top + 2.2 + [llength $below]}]
-channel res_below [expr {$y_res - 1.2}] -1 $below
-set x_centre [expr {$x_q1 + 3.28 + 8.325}]
-set x [expr {$x_centre - 2 * 17.0 - 1.5 * 2.0}]
-foreach name {R_E1 R_E2 R_E3 R_E4} {
-    place $cell(r_e) $name $x $y_res
-    set x [expr {$x + 19.0}]
+foreach layer {metal1 metal2} {
+    rect $layer 85.9 [expr {$y_lo + 0.345}] $x1 [expr {$y_hi - 0.345}]
+    rect $layer 85.9 [expr {$y_lo + 0.345}] 89.9 $top
 }
-set x [expr {$x + 2.0}]
-foreach {key name} {r_feed R_feed r_sh R_sh r_osh R_osh r_pdg R_pdg} {
-    lassign [place $cell($key) $name $x $y_res] x1 y1 x2 y2
-    set x [expr {$x2 + 3.0}]
-}
-set res_top [expr {$y_res + 4.2}]
-set above {esense feed out osh pd_lv}
-channel res_above [expr {$res_top + 1.2}] 1 $above
-set cursor [expr {$res_top + 1.2 + [llength $above]}]
+rect via1 86.1 [expr {$y_lo + 0.545}] 89.7 [expr {$top - 0.2}]
+port_label esense metal1 $x_mid $y_mid
+port_label vss metal4 $x_mid $y_mid
 
-foreach name {R_E1 R_E2 R_E3 R_E4} {
-    terminal $name/R1 res_above esense
-    terminal $name/R2 res_below vss
-}
-terminal R_feed/R1 res_above feed
-terminal R_feed/R2 res_below vcc
-terminal R_sh/R1 res_above out
-terminal R_sh/R2 res_below vss
-terminal R_osh/R1 res_above osh
-terminal R_osh/R2 res_below vss
-terminal R_pdg/R1 res_above pd_lv
-terminal R_pdg/R2 res_below pd_gate
+# the plane's way to the vss label: C_feed1's lower plate, extended left,
+# up to a TopMetal1 and TopMetal2 finger that drops onto the strap's centre
+rect metal5 131.0 77.3 138.6 107.4
+slab 1 5 131.2 77.3 137.0 107.4
+slab 1 2 137.0 77.3 138.5 107.5
+rect metal6 98.5 80.0 137.0 100.0
+rect via5 131.35 80.35 136.65 99.65
+rect metal7 99.0 80.0 137.0 100.0
+rect via6 99.05 80.05 136.95 99.95
+rect via5 [expr {$x_mid - 6.8}] [expr {$y_mid - 8.0}] [expr {$x_mid + 6.8}] [expr {$y_mid + 8.0}]
 
-# Row 3: MIM capacitors, top plates up through TopMetal1, bottom plates on metal5
-# Each cap's two metal5 lines lie above those of the caps to its left, so that
-# no line crosses another cap's metal5.
+# Tank up to the top edge on TopMetal2, between the emitter strap and R_E
+rect metal7 87.0 $y_tank 97.0 $top
 
-set caps {
-    c_30 C_vcas vcas vss
-    c_out C_out tank out
-    c_out C_osh out osh
-    c_tap C_tap tank det_rf
-    c_dsh C_dsh det_rf vss
-    c_30 C_feed1 feed vss
-    c_30 C_feed2 feed vss
-    c_pdg C_pdg pd_gate vss
-}
-set y_c [expr {$cursor + 2.0}]
-set x [expr {$left + 2.0}]
-set placed {}
-foreach {key name top bottom} $caps {
-    set bounds [place $cell($key) $name $x $y_c]
-    lappend placed [list $bounds $top $bottom]
-    set x [expr {[lindex $bounds 2] + 4.0}]
-}
-set caps_top $y_c
-foreach item $placed {
-    set caps_top [expr {max($caps_top, [lindex $item 0 3])}]
-}
-set y_line [expr {$caps_top + 3.0}]
-foreach item $placed {
-    lassign $item bounds top bottom
-    bottom_plate $bounds 1.0 $y_line $bottom
-    set y_line [expr {$y_line + 1.5}]
-    top_plate $bounds $y_line $top
-    set y_line [expr {$y_line + 2.5}]
-}
-set top_edge [expr {$y_line + 2.0}]
+# Output: C_out beside the tank plate, C_tap under it; out and det_rf on
+# TopMetal2 to the right edge
+lassign [mim c_out C_out 114.0 55.3] x1 y1 x2 y2
+mark C_out [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+rect metal6 110.0 56.5 116.0 68.5
+lassign [mim c_tap C_tap 119.0 46.5] x1 y1 x2 y2
+mark C_tap [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+rect metal6 120.0 51.0 124.0 57.0
+rect metal5 129.0 57.5 134.5 69.0
+slab 5 7 130.5 57.5 134.5 69.0
+rect metal7 130.5 59.0 192.0 65.0
+rect metal5 125.0 46.5 130.5 52.5
+slab 5 7 126.5 47.0 130.5 52.5
+rect metal7 126.5 45.5 192.0 49.5
 
-# Tracks, trunks and port labels, then the GDS
+# Feed: C_feed1 at the top edge, C_feed2 under it, the port beside the tank's
+lassign [mim c_30 C_feed1 138.0 76.8 180] x1 y1 x2 y2
+mark C_feed1 [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+lassign [mim c_30 C_feed2 138.0 44.0] x1 y1 x2 y2
+mark C_feed2 [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+rect metal6 145.0 74.0 160.0 78.0
+rect metal5 140.0 75.0 167.0 77.0
+rect metal6 111.0 103.0 139.5 $top
+slab 6 7 111.0 103.0 137.5 $top
+port_label feed metal7 113.0 [expr {$top - 0.5}]
+rect metal6 112.2 41.0 117.0 [expr {$y_feed - 1.5}]
+rect metal6 112.2 41.0 145.0 45.0
 
-finish $nets $ports $top_edge $out
+# R_feed at the top right, vcc up to the edge
+lassign [strip r_feed R_feed 177.0 105.93 10 2] upper lower
+mark R_feed 177.0 102.0
+rect metal2 [expr {[lindex $upper 0] + 0.05}] [lindex $upper 1] [expr {[lindex $upper 2] - 0.05}] $top
+port_label vcc metal2 177.0 [expr {$top - 0.4}]
+slab 2 6 170.5 101.3 182.0 [lindex $lower 3]
+rect metal6 167.0 101.3 172.0 104.6
+
+# C_osh, R_sh, R_osh and C_dsh in the right column
+lassign [mim c_out C_osh 172.0 53.0] x1 y1 x2 y2
+mark C_osh [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+rect metal6 186.0 59.0 192.0 65.0
+slab 6 7 187.3 59.0 192.0 65.0
+slab 2 7 188.2 59.0 192.0 65.0
+port_label out metal7 191.5 62.0
+lassign [strip r_sh R_sh 190.0 55.5 2 1.2] upper lower
+mark R_sh 190.0 53.0
+rect metal2 [lindex $upper 0] [lindex $upper 1] [lindex $upper 2] 59.1
+lassign [strip r_osh R_osh 178.0 50.2 4 1] upper lower
+mark R_osh 178.0 48.0
+rect metal5 176.0 51.5 180.0 53.5
+slab 2 5 176.3 50.75 179.7 53.0
+lassign [mim c_dsh C_dsh 172.0 37.0] x1 y1 x2 y2
+mark C_dsh [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+rect metal6 178.0 43.5 192.0 49.5
+slab 6 7 183.0 45.5 192.0 49.5
+port_label det_rf metal7 191.5 47.5
+
+# vss plane
+# Metal1 and metal2 strips under the decoupling MIMs, whose lower plates
+# drop onto them, and links between. Strips stay under 30 um wide, with
+# 1 um slits bridged at points. The plane meets R_E's spine only at the
+# vss label.
+
+proc ground {x1 y1 x2 y2} {
+    slab 1 2 $x1 $y1 $x2 $y2
+}
+foreach item {
+    {0.3 18.0 11.3 89.6} {11.3 1.0 12.5 21.2} {11.3 25.5 12.5 55.7}
+    {13.0 21.2 32.0 25.5} {43.7 20.5 55.5 50.4} {42.7 30.0 43.7 33.0} {55.5 30.0 56.5 33.0}
+    {71.0 38.0 72.2 42.0}
+    {88.5 20.5 138.5 34.5} {88.5 35.5 138.5 50.4} {100.0 34.5 104.0 35.5} {125.0 34.5 129.0 35.5}
+    {140.0 74.7 167.0 77.3}
+    {168.7 44.5 172.5 47.1} {176.0 47.1 180.0 48.9} {182.1 37.5 191.5 41.0} {189.0 41.0 191.0 53.9}
+} {
+    ground {*}$item
+}
+foreach item {
+    {12.5 1.0 32.7 21.2}
+    {12.5 25.5 27.0 55.7} {28.2 25.5 42.7 55.7}
+    {56.5 20.5 71.0 50.4} {72.2 20.5 88.5 50.4}
+    {138.5 44.5 153.0 74.7} {154.2 44.5 168.7 74.7}
+    {138.5 77.3 153.0 107.5} {154.2 77.3 168.7 107.5}
+    {172.5 37.5 182.1 47.1}
+} {
+    slab 1 5 {*}$item
+}
+rect metal1 1.9 89.6 2.5 95.5
+rect metal1 62.85 50.0 63.45 52.6
+rect metal1 87.9 50.0 88.5 52.6
+rect metal1 113.5 50.0 114.1 52.6
+rect metal1 176.0 48.9 180.0 49.5
+rect metal1 189.0 53.9 191.0 54.6
+
+# Output of the build
+
+select top cell
+puts "BOUNDS [box values]"
+gds write $out
+quit -noprompt
