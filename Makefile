@@ -39,9 +39,9 @@ build/layout/npn13G2_nx10.gds: layout/npn_cell.py
 
 picture: doc/lna_bias_layout.png doc/lna_core_layout.png
 doc/lna_bias_layout.png: build/layout/lna_bias.gds layout/plot.py
-	klayout -zz -r layout/plot.py -rd source=$< -rd target=$@ -rd width=700 -rd height=1200
+	klayout -zz -r layout/plot.py -rd source=$< -rd marks=build/layout/lna_bias.log -rd target=$@ -rd width=700 -rd height=1200
 doc/lna_core_layout.png: build/layout/lna_core.gds layout/plot.py
-	klayout -zz -r layout/plot.py -rd source=$< -rd target=$@ -rd width=1200 -rd height=650
+	klayout -zz -r layout/plot.py -rd source=$< -rd marks=build/layout/lna_core.log -rd target=$@ -rd width=1400 -rd height=820
 
 clean:
 	rm -rf build

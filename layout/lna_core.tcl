@@ -182,7 +182,7 @@ slab 3 6 112.2 [expr {$y_feed - 3.98}] 117.0 [expr {$y_feed - 1.5}]
 # C_in's lower plate reaches the bias stack on metal5, C_be sits on the
 # emitter strap with its upper plate across to the same stack on TopMetal1.
 
-lassign [mim c_30 C_in 12.0 61.3] x1 y1 x2 y2
+lassign [mim c_30 C_in 12.0 54.8] x1 y1 x2 y2
 mark C_in [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
 rect metal5 43.0 $y_base 50.5 85.0
 lassign [mim c_be C_be 69.8 80.5] x1 y1 x2 y2
@@ -204,22 +204,24 @@ rect metal2 [expr {$ex - 0.975}] [expr {$ey - 0.77}] [expr {$ex + 0.975}] [expr 
 rect metal3 [expr {$ex - 0.975}] [expr {$ey - 0.77}] [expr {$ex1 - 0.8}] [expr {$ey + 2.09}]
 rect via2 [expr {$ex - 0.91}] [expr {$ey - 0.7}] [expr {$ex + 0.91}] [expr {$ey + 2.02}]
 tie 58.6 82.6 59.2 89.4
+tie 50.45 82.6 51.05 89.4
 rect metal1 58.6 88.8 63.45 89.4
+rect metal1 50.45 89.3 59.2 89.9
 
 # R_b hangs from the base strip; its far end climbs to TopMetal1 and runs
 # down to C_ref
 strip r_b R_b 52.5 72.975 1 7.4
 mark R_b 54.8 71.0
 slab 2 6 51.1 66.6 53.9 69.2
-rect metal6 51.1 53.5 53.9 69.2
-rect metal6 41.0 53.5 53.9 55.6
-lassign [mim c_30 C_ref 12.0 25.0] x1 y1 x2 y2
+rect metal6 51.1 46.5 53.9 69.2
+rect metal6 41.0 46.5 53.9 50.5
+lassign [mim c_30 C_ref 12.0 19.0] x1 y1 x2 y2
 mark C_ref [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
-rect metal6 0 38.0 14.0 42.0
-port_label ref metal6 0.5 40.0
+rect metal6 0 32.0 14.0 36.0
+port_label ref metal6 0.5 34.0
 
 # M_pd at the top left: drains to a metal2 bar below it and down into
-# C_in's upper plate, sources to its ring, gate along the edges to R_pdg
+# C_in's upper plate, sources to its ring, gate across to C_pdg and R_pdg
 set x_pd 1.96
 set y_pd 95.46
 put $cell(m_pd) M_pd $x_pd $y_pd
@@ -239,28 +241,27 @@ set y_drain [expr {$y_pd - 2.06}]
 rect metal2 [expr {$x_pd + 0.3}] [expr {$y_drain - 0.6}] 11.3 $y_drain
 slab 2 5 7.5 90.2 11.3 $y_drain
 rect metal6 0 90.2 14.0 $y_drain
+rect metal6 7.5 84.0 14.0 $y_drain
 rect via5 7.85 90.55 10.95 [expr {$y_drain - 0.35}]
 port_label in metal6 0.5 92.0
-set x [expr {$x_pd + 0.925}]
+# The gate bar carries metal1 only and the ring leaves no room for pads, so
+# one row of cuts runs along the bar itself, as tall as the bar.
 set y [expr {$y_pd + 10.81}]
-rect via1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-rect metal2 [expr {$x - 0.22}] [expr {$y - 0.105}] [expr {$x + 0.22}] 107.7
-rect metal2 0.3 107.1 [expr {$x + 0.22}] 107.7
-rect via2 0.4 107.15 1.0 107.65
-rect metal3 0.3 10.5 1.1 107.7
+rect via1 [expr {$x_pd + 0.6}] [expr {$y - 0.105}] [expr {$x_pd + 8.72}] [expr {$y + 0.105}]
+rect metal2 [expr {$x_pd + 0.45}] [expr {$y - 0.105}] 17.3 107.9
+slab 2 6 12.0 103.5 17.3 107.9
+rect metal6 17.0 103.5 20.0 107.9
 
-# R_pdg and C_pdg at the lower left, pd_lv on the left edge
-lassign [strip r_pdg R_pdg 4.0 15.0 0.5 3.3] upper lower
-mark R_pdg 6.0 15.0
-rect metal2 0 [lindex $upper 1] [lindex $upper 2] [lindex $upper 3]
-port_label pd_lv metal2 0.5 [expr {([lindex $upper 1] + [lindex $upper 3]) / 2}]
-rect metal2 [lindex $lower 0] 11.0 [lindex $lower 2] [lindex $lower 3]
-rect metal2 [lindex $lower 0] 9.0 9.5 11.6
-slab 2 6 5.5 9.0 9.5 13.0
-rect metal3 0.3 10.5 9.5 11.3
-rect metal6 5.5 9.0 14.0 13.0
-lassign [mim c_pdg C_pdg 12.0 0.5] x1 y1 x2 y2
+# C_pdg beside M_pd's gate, R_pdg under the gate stack, pd_lv on the left edge
+lassign [mim c_pdg C_pdg 18.0 86.8] x1 y1 x2 y2
 mark C_pdg [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
+lassign [strip r_pdg R_pdg 15.0 96.5 0.5 3.3] upper lower
+mark R_pdg 16.5 94.0
+rect metal2 [lindex $upper 0] [lindex $upper 1] [lindex $upper 2] 103.6
+rect metal2 14.7 94.2 15.3 94.8
+rect via2 14.85 94.3 15.15 94.7
+rect metal3 0 94.2 15.3 94.8
+port_label pd_lv metal3 0.5 94.5
 
 # vcas: the stack's TopMetal1 down into C_vcas, and on to the bottom edge
 lassign [mim c_30 C_vcas 56.0 20.0] x1 y1 x2 y2
@@ -274,8 +275,8 @@ port_label vcas metal6 62.0 0.5
 # a metal4 and metal5 plate over the whole block, whose centre is the vss
 # label, and the plane reaches that label from above on TopMetal. A tongue
 # takes the sense bar up to Le at the top edge.
-set x_re1 99.0
-set x_re2 117.4
+set x_re1 101.0
+set x_re2 119.4
 set y_lo 81.945
 set y_hi 99.0
 foreach {name x y} [list R_E1 $x_re1 $y_lo R_E2 $x_re2 $y_lo R_E3 $x_re1 $y_hi R_E4 $x_re2 $y_hi] {
@@ -309,11 +310,13 @@ foreach {left right} $cuts {
 foreach {left right} [lrange $cuts 1 end-1] {
     slab 4 5 $left [expr {$y_mid - 4.5}] $right [expr {$y_mid + 4.5}]
 }
-foreach layer {metal1 metal2} {
+foreach layer {metal1 metal2 metal3} {
     rect $layer 85.9 [expr {$y_lo + 0.345}] $x1 [expr {$y_hi - 0.345}]
-    rect $layer 85.9 [expr {$y_lo + 0.345}] 89.9 $top
+    rect $layer 85.9 [expr {$y_lo + 0.345}] 91.9 $top
 }
-rect via1 86.1 [expr {$y_lo + 0.545}] 89.7 [expr {$top - 0.2}]
+foreach level {1 2} {
+    rect via$level 86.1 [expr {$y_lo + 0.545}] 91.7 [expr {$top - 0.2}]
+}
 port_label esense metal1 $x_mid $y_mid
 port_label vss metal4 $x_mid $y_mid
 
@@ -326,7 +329,7 @@ rect metal6 98.5 80.0 137.0 100.0
 rect via5 131.35 80.35 136.65 99.65
 rect metal7 99.0 80.0 137.0 100.0
 rect via6 99.05 80.05 136.95 99.95
-rect via5 [expr {$x_mid - 6.8}] [expr {$y_mid - 8.0}] [expr {$x_mid + 6.8}] [expr {$y_mid + 8.0}]
+rect via5 [expr {$x_mid - 6.8}] [expr {$y_mid - 7.0}] [expr {$x_mid + 6.8}] [expr {min($y_mid + 7.0, 99.4)}]
 
 # Tank up to the top edge on TopMetal2, between the emitter strap and R_E
 rect metal7 87.0 $y_tank 97.0 $top
@@ -365,6 +368,15 @@ mark R_feed 177.0 102.0
 rect metal2 [expr {[lindex $upper 0] + 0.05}] [lindex $upper 1] [expr {[lindex $upper 2] - 0.05}] $top
 port_label vcc metal2 177.0 [expr {$top - 0.4}]
 slab 2 6 170.5 101.3 182.0 [lindex $lower 3]
+
+# The kit's head carries one row of cuts, too few for the core current, so
+# each head gets metal1 beyond it with rows of its own.
+lassign $upper x1 y1 x2 y2
+rect metal1 $x1 $y1 $x2 [expr {$top - 0.05}]
+rect via1 [expr {$x1 + 0.18}] [expr {$y2 + 0.185}] [expr {$x2 - 0.18}] [expr {$top - 0.1}]
+lassign $lower x1 y1 x2 y2
+rect metal1 $x1 [expr {$y1 - 1.145}] $x2 $y2
+rect via1 [expr {$x1 + 0.18}] [expr {$y1 - 1.045}] [expr {$x2 - 0.18}] [expr {$y1 - 0.245}]
 rect metal6 167.0 101.3 172.0 104.6
 
 # C_osh, R_sh, R_osh and C_dsh in the right column
@@ -397,8 +409,9 @@ proc ground {x1 y1 x2 y2} {
     slab 1 2 $x1 $y1 $x2 $y2
 }
 foreach item {
-    {0.3 18.0 11.3 89.6} {11.3 1.0 12.5 21.2} {11.3 25.5 12.5 55.7}
-    {13.0 21.2 32.0 25.5} {43.7 20.5 55.5 50.4} {42.7 30.0 43.7 33.0} {55.5 30.0 56.5 33.0}
+    {0.3 0.5 11.3 89.6} {11.3 30.0 12.5 34.0} {27.0 30.0 28.2 34.0}
+    {11.3 87.3 18.5 89.6} {12.0 89.6 18.5 93.5}
+    {43.7 20.5 55.5 50.4} {42.7 30.0 43.7 33.0} {55.5 30.0 56.5 33.0}
     {71.0 38.0 72.2 42.0}
     {88.5 20.5 138.5 34.5} {88.5 35.5 138.5 50.4} {100.0 34.5 104.0 35.5} {125.0 34.5 129.0 35.5}
     {140.0 74.7 167.0 77.3}
@@ -407,8 +420,8 @@ foreach item {
     ground {*}$item
 }
 foreach item {
-    {12.5 1.0 32.7 21.2}
-    {12.5 25.5 27.0 55.7} {28.2 25.5 42.7 55.7}
+    {18.5 87.3 38.7 107.5}
+    {12.5 19.5 27.0 49.7} {28.2 19.5 42.7 49.7}
     {56.5 20.5 71.0 50.4} {72.2 20.5 88.5 50.4}
     {138.5 44.5 153.0 74.7} {154.2 44.5 168.7 74.7}
     {138.5 77.3 153.0 107.5} {154.2 77.3 168.7 107.5}
