@@ -1389,3 +1389,156 @@ new tap lengths) was made on the old detector sheet and then drawn into the new
 one, to the right of the reference taps, with the sheet's pins moved out to make
 room. The netlist of the new sheet is identical to that of the old sheet with the
 lift, after R_lo_lift was turned so that its first terminal stays on ``lift``.
+
+Core redrawn as an RF layout
+----------------------------
+
+Sign-off extracts capacitance only, and that hid the trunk layout's wire
+resistance completely. Extracted with resistance (``parasitics = "rc"``), its
+``esense`` reached R_E's strips through 34 ohm and the core current fell from
+4.89 to 1.20 mA at tt. The core is now drawn by hand in ``layout/lna_core.tcl``
+with helpers in ``layout/rf.tcl``, and no net runs to a trunk:
+
+- Q1 sits under the top edge with its collector down. Its emitter bar rises
+  through 135 Via2 cuts to a strap of Metal3 to Metal5, 18.5 um wide, which runs
+  to ``emit`` at the top edge and carries C_be. TopMetal1 and TopMetal2 join the
+  strap above C_be.
+- Q2 and Q2b face Q1 from below. Each collector bar is grown into 1.43 um of
+  Metal1 with three rows of Via1 (135 cuts per device), and one Metal2 and Metal3
+  plate joins the three collectors (``mid``).
+- The emitter bars of Q2 and Q2b and the base and emitter bars of the clamps,
+  which sit under them, rise to one tank plate of Metal3 to TopMetal2. The tank
+  leaves on TopMetal2, 10 um wide, at the top edge beside ``feed``. C_feed1 sits
+  at the feed port with C_feed2 under it, and C_out and C_tap hang from the
+  tank's TopMetal1.
+- R_E's four strips sit in two columns right of the emitter strap. The bar
+  between the rows feeds the facing heads, with the ``esense`` label at its
+  centre, and a tongue takes it up to the top edge for Le. The outer bars climb
+  through Via3 to a Metal4 and Metal5 plate over the block, whose centre is the
+  ``vss`` label. The plane reaches that label only from above, through a
+  TopMetal1 and TopMetal2 finger from C_feed1's lower plate with its cuts round
+  the label, so the strap carries R_E's current alone.
+- R_b hangs from Q1's base strip, and its far end climbs to TopMetal1 and runs
+  down to C_ref at the left edge, where ``ref`` leaves. M_pd and C_pdg sit at
+  the top left, with a row of Via1 along M_pd's gate bar.
+- vss is one plane of Metal1 and Metal2 strips under the decoupling MIMs, whose
+  lower plates drop onto it through stacked cut arrays, with substrate ties
+  beside every npn13G2. No metal outside the MIMs is wider than 30 um. Strips
+  are split by 1 um slits that are bridged at points, and so is R_E's plate.
+
+Magic gives npn13G2 wiring no resistance and puts each npn terminal on its
+net's port node. The ``emit``, ``tank`` and ``mid`` labels therefore sit on
+the straps right at the transistors, and the straps are worked out by hand
+below. Magic also adds 15 ohm for each contact of an rppd head, 0.30 ohm for
+a 17 um head, where the kit's model with ``postsim=1`` takes out 0.265 ohm.
+R_E therefore gains 18 mohm in the resistive extraction whatever the wiring.
+
+``signoff run signoff/lna_core.toml`` gives DRC clean, LVS matched, an area of
+20,736 um² (28,894 before) and 454 fF of extracted wiring (498 fF before), and
+``core_s21`` reads 14.57, 13.64, 13.03, 15.12 and 14.87 dB at tt, ss_cold,
+ss_hot, ff_cold and ff_hot.
+
+The wire resistance was checked in a copy of ``signoff/despike_lna.toml`` in
+``build/``, with the core extracted once with capacitance only and once with
+resistance too, and the bias simulated from its schematic (``signoff sim`` at
+tt):
+
+========================= ============= =============== =======
+figure                    capacitance   with resistance change
+========================= ============= =============== =======
+S21 (dB)                  14.574        14.179          -0.40
+core current, sp (mA)     4.882         4.859           -0.5%
+core current, power (mA)  4.881         4.858           -0.5%
+atest tracking (%)        0.0004        2.051           +2.05
+start-up (ns)             87.71         87.70           -0.01
+total power (mW)          10.216        10.175          -0.4%
+========================= ============= =============== =======
+
+The series resistances below are effective resistances between a port label
+and a device terminal in the extracted netlist (the Rw meshes solved as a
+network), or worked out by hand from the drawn squares and cuts with Magic's
+figures (88 mohm per square on Metal2 to Metal5, 9 ohm per Via1 to Via4 cut)
+where the extraction cannot see them:
+
+=================================================== ============ ============
+path                                                ohm          from
+=================================================== ============ ============
+Q1's emitter fingers to the ``emit`` label          0.179        hand
+``emit`` label to the top edge                      0.04         hand
+``esense`` at the top edge to its label             0.08         hand
+``esense`` label to R_E's strips, then to ``vss``   0.193        extraction
+the same, less Magic's head contacts                0.043        extraction
+Q1's collector fingers to Q2's and Q2b's            0.13         hand
+tank at the top edge to Q2's and Q2b's emitters     0.157        hand
+``tank`` label to C_out, to C_tap                   0.10, 0.13   extraction
+``feed`` label to C_feed1, to C_feed2               0.11, 0.13   extraction
+C_feed1's, C_feed2's lower plate to ``vss``         0.11, 0.13   extraction
+``vcas`` label to C_vcas, its lower plate to vss    0.10, 0.30   extraction
+``ref`` label to C_ref, its lower plate to vss      0.06, 0.37   extraction
+``det_rf`` label to C_dsh, its lower plate to vss   0.18, 0.34   extraction
+``in`` label to C_in                                0.07         extraction
+``out`` label to C_out, to C_osh                    0.34, 0.20   extraction
+``vcc`` label to R_feed, ``feed`` to R_feed         0.81, 1.15   extraction
+=================================================== ============ ============
+
+The hand figures of the npn straps count 9 ohm for each of the kit's 80 Via1
+cuts on the emitter fingers of each Nx 10 cell (0.1125 ohm) and for each Via2
+cut on the emitter bar (135 cuts, 0.067 ohm). The last row includes Magic's
+0.52 ohm of head contacts at each end of R_feed. C_pdg sits beside
+M_pd's gate, but the extracted gate net runs through the gate poly, so its
+figure is not comparable.
+
+With these figures the coil Lc's loop is 0.11 and 0.13 ohm in parallel on the
+feed side, 0.157 ohm to the emitters of Q2 and Q2b or about 0.15 ohm to C_out
+on the tank side, and 0.06 ohm through the plane, about 0.28 ohm in all.
+Q1's emitter path with R_E's wiring and return comes to about 0.34 ohm, of
+which the cuts inside and on Q1's emitter bar take 0.18 ohm.
+
+Every net that carries the core current was sized for 6.70 mA, the core
+current of ``sp`` at ff_hot, with a factor of 2 under the ratings of the
+SG13G2 Process Specification, section 2.15:
+
+=============== ======== ========================================= ====================================
+net             mA       narrowest drawn line                      fewest cuts at a change of layer
+=============== ======== ========================================= ====================================
+``emit``        6.70     strap, Metal3 to Metal5, 18.5 um          80 Via1 (kit), 135 Via2
+``mid``         6.70     plate, Metal2 5.96 um and Metal3 5.2 um   135 Via1 at each collector
+``esense``      6.70     tongue, Metal1 to Metal3, 6.0 um          424 Via1, 424 Via2
+R_E's return    6.70     outer bars, Metal1 to Metal3, 6.0 um      1764 Via3, 256 TopVia1 at the label
+``tank``        6.70     TopMetal2, 10.0 um                        80 Via1 (kit), 135 Via2 per npn
+``feed``        6.70     TopMetal1 to C_feed1, 3.3 um              70 Via1 at R_feed, 39 TopVia1
+``vcc``         6.70     Metal2, 9.86 um                           47 Via1 at R_feed
+=============== ======== ========================================= ====================================
+
+The busiest Via1 array, at R_feed's vcc head, carries 0.14 mA a cut (0.2 mA
+allowed), and the busiest TopVia1 array, in the feed stack, 0.17 mA a cut
+(0.7 mA allowed). The kit's head of
+R_feed has one row of 24 Via1 cuts, so each head gets rows of its own beyond
+it. ``mid`` divides between Q2 and Q2b, so each half carries 3.35 mA.
+
+The tighter tank lowered its capacitance, and S21 peaked above the band at
+the fast corners: with Lc at 0.75 nH the peak gap read 1.23 dB at ff_cold and
+1.06 dB at ff_hot. Lc is now 0.78 nH. The ``sp`` bench with the core extracted
+(capacitance only) and the bias from its schematic:
+
+======= ====== ====== ======= ===== ======
+corner  S21 dB S11 dB gap dB  k_min mu_min
+======= ====== ====== ======= ===== ======
+tt      14.57  -14.37 0.03    13.6  1.115
+ss_cold 13.64  -13.31 0.14    14.4  1.096
+ss_hot  13.03  -12.82 0.24    14.6  1.130
+ff_cold 15.12  -12.86 0.69    12.7  1.103
+ff_hot  14.87  -13.69 0.55    12.8  1.132
+======= ====== ====== ======= ===== ======
+
+At 0.80 nH the gaps were 0.41 dB at ff_cold and 0.46 dB at ss_hot. In the same
+configuration NF reads 2.48 dB at tt and 3.45 dB at ss_hot, and start-up at tt
+87.7 ns.
+
+The atest tracking with wire resistance misses its 1 point by 1.05 points.
+Magic's head contacts give 0.6 point of it, and the rest is the 43 mohm of
+spreading from the labels to the strips. Each head is 17 um long, and the
+middles of the heads sit 9.2 um either side of the labels. Centring the return
+on the Metal4 and Metal5 plate took the spreading from 79 to 43 mohm. Metal5 on
+the bars moved it by 3 mohm and other bar heights by up to 5 mohm, and cut arrays
+split into small tiles made it worse.

@@ -89,7 +89,6 @@ proc strap {box side extent} {
 }
 
 set top 108.0
-set top 108.0
 
 # Transistor column
 # Q1 sits below the top edge with its collector down to Q2 and Q2b, which
@@ -105,10 +104,11 @@ hbt Q2 $ex1 $ey2 1
 hbt Q2b $x_q2b $ey2 1
 hbt D_cl1 $ex1 $eyc -1
 hbt D_cl2 $x_q2b $eyc -1
-mark Q1 [expr {$ex1 + 8.3}] $ey1
-mark Q2 [expr {$ex1 + 8.3}] $ey2
+mark Q1 [expr {$ex1 + 1.5}] $ey1
+mark Q2 [expr {$ex1 + 1.5}] $ey2
 mark Q2b [expr {$x_q2b + 8.3}] $ey2
-mark D_cl [expr {$ex1 + 8.3}] $eyc
+mark D_cl1 [expr {$ex1 + 8.3}] $eyc
+mark D_cl2 [expr {$x_q2b + 8.3}] $eyc
 set x_left [expr {$ex1 - 0.925}]
 set x_right [expr {$x_q2b + 17.575}]
 
@@ -134,7 +134,6 @@ rect via2 [expr {$x1 + 0.065}] [expr {$y1 + 0.07}] [expr {$x2 - 0.065}] [expr {$
 slab 3 5 $x1 $y1 $x2 $top
 slab 5 7 $x1 93.5 $x2 $top
 port_label emit metal3 [expr {$ex1 + 8.3}] $ey1
-set x_strap $x2
 
 # bias: Q1's base bar up to a metal2 strip, which runs left to the bias stack
 set base [bar base $ex1 $ey1 -1]
@@ -244,6 +243,7 @@ rect metal6 0 90.2 14.0 $y_drain
 rect metal6 7.5 84.0 14.0 $y_drain
 rect via5 7.85 90.55 10.95 [expr {$y_drain - 0.35}]
 port_label in metal6 0.5 92.0
+
 # The gate bar carries metal1 only and the ring leaves no room for pads, so
 # one row of cuts runs along the bar itself, as tall as the bar.
 set y [expr {$y_pd + 10.81}]
@@ -256,7 +256,7 @@ rect metal6 17.0 103.5 20.0 107.9
 lassign [mim c_pdg C_pdg 18.0 86.8] x1 y1 x2 y2
 mark C_pdg [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
 lassign [strip r_pdg R_pdg 15.0 96.5 0.5 3.3] upper lower
-mark R_pdg 16.5 94.0
+mark R_pdg 16.5 89.5
 rect metal2 [lindex $upper 0] [lindex $upper 1] [lindex $upper 2] 103.6
 rect metal2 14.7 94.2 15.3 94.8
 rect via2 14.85 94.3 15.15 94.7
@@ -320,8 +320,9 @@ foreach level {1 2} {
 port_label esense metal1 $x_mid $y_mid
 port_label vss metal4 $x_mid $y_mid
 
-# the plane's way to the vss label: C_feed1's lower plate, extended left,
-# up to a TopMetal1 and TopMetal2 finger that drops onto the strap's centre
+# The plane's way to the vss label: C_feed1's lower plate, extended left,
+# and the plane under it climb to a TopMetal1 and TopMetal2 finger, whose
+# only cuts down to the strap sit round the label.
 rect metal5 131.0 77.3 138.6 107.4
 slab 1 5 131.2 77.3 137.0 107.4
 slab 1 2 137.0 77.3 138.5 107.5
@@ -368,6 +369,7 @@ mark R_feed 177.0 102.0
 rect metal2 [expr {[lindex $upper 0] + 0.05}] [lindex $upper 1] [expr {[lindex $upper 2] - 0.05}] $top
 port_label vcc metal2 177.0 [expr {$top - 0.4}]
 slab 2 6 170.5 101.3 182.0 [lindex $lower 3]
+rect metal6 167.0 101.3 172.0 104.6
 
 # The kit's head carries one row of cuts, too few for the core current, so
 # each head gets metal1 beyond it with rows of its own.
@@ -377,7 +379,6 @@ rect via1 [expr {$x1 + 0.18}] [expr {$y2 + 0.185}] [expr {$x2 - 0.18}] [expr {$t
 lassign $lower x1 y1 x2 y2
 rect metal1 $x1 [expr {$y1 - 1.145}] $x2 $y2
 rect via1 [expr {$x1 + 0.18}] [expr {$y1 - 1.045}] [expr {$x2 - 0.18}] [expr {$y1 - 0.245}]
-rect metal6 167.0 101.3 172.0 104.6
 
 # C_osh, R_sh, R_osh and C_dsh in the right column
 lassign [mim c_out C_osh 172.0 53.0] x1 y1 x2 y2
@@ -402,8 +403,8 @@ port_label det_rf metal7 191.5 47.5
 # vss plane
 # Metal1 and metal2 strips under the decoupling MIMs, whose lower plates
 # drop onto them, and links between. Strips stay under 30 um wide, with
-# 1 um slits bridged at points. The plane meets R_E's spine only at the
-# vss label.
+# 1 um slits bridged at points. The plane reaches R_E's strap only through
+# the finger above the vss label.
 
 proc ground {x1 y1 x2 y2} {
     slab 1 2 $x1 $y1 $x2 $y2

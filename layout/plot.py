@@ -30,18 +30,30 @@ if marks and os.path.exists(marks):
             text.halign = pya.HAlign.HAlignCenter
             text.valign = pya.VAlign.VAlignCenter
             top.shapes(layer).insert(text)
+
+# A port name that lands on another one moves down a line.
 ports = layout.layer(255, 1)
+port_size = size * 0.6
+placed = []
 for index in layout.layer_indexes():
     info = layout.get_info(index)
     if info.datatype not in (2, 25) or info.layer == 255:
         continue
     for shape in top.shapes(index).each():
-        if shape.is_text():
-            text = shape.dtext
-            text.size = size * 0.8
-            text.halign = pya.HAlign.HAlignLeft
-            text.valign = pya.VAlign.VAlignBottom
-            top.shapes(ports).insert(text)
+        if not shape.is_text():
+            continue
+        text = shape.dtext
+        x, y = text.x, text.y
+        span = 0.7 * port_size * len(text.string)
+        while any(x < u + w and u < x + span and y < v + port_size and v < y + port_size
+                  for u, v, w in placed):
+            y -= 1.1 * port_size
+        placed.append((x, y, span))
+        text.trans = pya.DTrans(x, y)
+        text.size = port_size
+        text.halign = pya.HAlign.HAlignLeft
+        text.valign = pya.VAlign.VAlignBottom
+        top.shapes(ports).insert(text)
 
 view.add_missing_layers()
 shown = {
@@ -71,5 +83,5 @@ bar.fmt = f"{length:g} um"
 view.insert_annotation(bar)
 
 view.max_hier()
-view.zoom_fit()
+view.zoom_box(pya.DBox(box.left - size, box.bottom - 4 * size, box.right + 5 * size, box.top + 2 * size))
 view.save_image(target, int(width), int(height))

@@ -5,7 +5,7 @@
 .include ../build/xschem/lna_det.spice
 
 * coil values, shared with the loop bench
-.param l_base=1.1n l_emitter=210p l_tank=0.75n
+.param l_base=1.1n l_emitter=210p l_tank=0.78n
 
 .subckt lna_rf rf_in rf_out vcc vss pd_lv pd_lv_b mid esense bias_sense det det_lo det_hi
 

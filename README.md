@@ -41,7 +41,7 @@ at 9.5 GHz) outside the core. `lna_core` and `lna_bias` are drawn in Magic by th
 Tcl scripts in `layout/` (`make layout`), and every bench simulates them
 extracted (capacitance only).
 
-The output tank (Lc 0.75 nH) is tuned to 9.5 GHz and drives the 50 ohm load through
+The output tank (Lc 0.78 nH) is tuned to 9.5 GHz and drives the 50 ohm load through
 a capacitive tap, so S21 peaks in the band. The cascode is kept inside its
 junction ratings by protection rather than by the load line. Two base-collector
 diodes clamp the tank to about 1 V above `feed`, which sits behind a 59 ohm feed
@@ -120,10 +120,11 @@ The seeds columns give the mismatch samples at tt. The rows of the model, the
 logic bench, the reset test and the flow have no bench yet.
 
 Extraction costs about 2.4 dB of S21 and 0.5 dB of NF at ss_hot against the
-schematic column. The drawn core wires its input nets (`in`, `bias`, `emit`)
-directly under Q1 and carries the other nets on Metal3 tracks and Metal4 trunks
-(498 fF of wiring in all), and the coils are retuned for it. The thinnest RF
-margins are S11, 3.7 dB inside its limit at ss_hot, and NF, 1.0 dB.
+schematic column. In that run the core still carried its nets on Metal3 tracks
+and Metal4 trunks (498 fF of wiring in all), and the thinnest RF margins were
+S11, 3.7 dB inside its limit at ss_hot, and NF, 1.0 dB. The core has since been
+redrawn as an RF layout (below), with Lc retuned to 0.78 nH, and the columns above
+have not been rerun with it.
 
 Three rows are missed and listed in `signoff/pending`:
 - `soa_lv_mos` reaches 1.42 V extracted (1.36 V on the schematic) at ff_cold, on
@@ -139,12 +140,25 @@ Three rows are missed and listed in `signoff/pending`:
 
 | drawn block | area | wiring capacitance | DRC | LVS | its row, extracted |
 |---|---|---|---|---|---|
-| `lna_core` | 28,894 µm² | 498 fF | clean | match | `core_s21` 12.87 dB at its worst corner, at least 9 |
+| `lna_core` | 20,736 µm² | 454 fF | clean | match | `core_s21` 13.03 dB at its worst corner, at least 9 |
 | `lna_bias` | 28,496 µm² | 847 fF | clean | match | `bias_startup` 92.3 ns at its worst corner, at most 200 |
 
-These come from `signoff run signoff/lna_core.toml` and `signoff run
-signoff/lna_bias.toml` in the same CI run. The layout pictures are
+The core's row comes from `signoff run signoff/lna_core.toml` on the redrawn core,
+the bias row from the CI run above. The layout pictures are
 `doc/lna_core_layout.png` and `doc/lna_bias_layout.png`.
+
+The core is drawn as an RF layout by signal flow. `in` and C_in sit at the left
+edge, Q1 under the top edge with a wide emitter strap up to `emit`, and Q2 and
+Q2b right under Q1 on one `mid` plate. The tank climbs to TopMetal2 and leaves at
+the top edge beside `feed`, whose two MIMs sit at the port, and `out` and
+`det_rf` leave at the right edge. R_E's four strips sit at `esense`, and their
+return climbs to a strap of its own whose centre is the `vss` label. vss is
+otherwise one plane on Metal1 and Metal2 under the decoupling MIMs. Extracted
+with wire resistance (`parasitics = "rc"`), S21 at tt falls by 0.40 dB and the
+core current by 0.5%, and the atest tracking moves by 2.05 points, against the
+1 point that the design asks for. The design notes give the per-net
+resistances, the line widths and cut counts against the electromigration
+ratings, and what is left in the test-pin error.
 
 ### Strike on the inverse-mode cascode
 
