@@ -112,12 +112,12 @@ mark D_cl2 [expr {$x_q2b + 8.3}] $eyc
 set x_left [expr {$ex1 - 0.925}]
 set x_right [expr {$x_q2b + 17.575}]
 
-# substrate ties beside the columns
+# substrate ties
 tie 62.85 52.4 63.45 89.4
 tie 87.9 52.4 88.5 79.4
 tie 113.5 52.4 114.1 71.6
 
-# mid: Q1's collector down, Q2's and Q2b's up, one plate between
+# mid plate between the collectors
 strap [bar collector $ex1 $ey1 -1] -1 1.43
 foreach x [list $ex1 $x_q2b] {
     strap [bar collector $x $ey2 1] 1 1.43
@@ -127,23 +127,21 @@ rect metal3 $x_left [expr {$ey2 + 1.4}] $x_right [expr {$ey1 - 1.4}]
 rect via2 [expr {$x_left + 0.065}] [expr {$ey2 + 1.46}] [expr {$x_right - 0.065}] [expr {$ey1 - 1.46}]
 port_label mid metal2 [expr {$ex1 + 8.3}] [expr {$ey1 - 1.8}]
 
-# emit: Q1's emitter bar up a strap of metal3 to metal5 to the top edge,
-# with TopMetal1 and TopMetal2 added above C_be
+# emit strap to the top edge, with TopMetal above C_be
 lassign [bar emitter $ex1 $ey1 -1] x1 y1 x2 y2
 rect via2 [expr {$x1 + 0.065}] [expr {$y1 + 0.07}] [expr {$x2 - 0.065}] [expr {$y1 + 1.485}]
 slab 3 5 $x1 $y1 $x2 $top
 slab 5 7 $x1 93.5 $x2 $top
 port_label emit metal3 [expr {$ex1 + 8.3}] $ey1
 
-# bias: Q1's base bar up to a metal2 strip, which runs left to the bias stack
+# bias strip and stack
 set base [bar base $ex1 $ey1 -1]
 strap $base 1 1.08
 set y_base [expr {$ey1 + 1.05}]
 rect metal2 44.5 $y_base [lindex $base 2] [expr {$y_base + 3.95}]
 slab 2 6 44.5 $y_base 50.5 [expr {$y_base + 3.95}]
 
-# tank: Q2's and Q2b's emitter bars, and the clamps' bases and emitters,
-# up to one plate that climbs to TopMetal2
+# tank plate over Q2, Q2b and the clamps
 foreach x [list $ex1 $x_q2b] {
     lassign [bar emitter $x $ey2 1] x1 y1 x2 y2
     rect via2 [expr {$x1 + 0.065}] [expr {$y2 - 1.485}] [expr {$x2 - 0.065}] [expr {$y2 - 0.07}]
@@ -158,7 +156,7 @@ set y_tank_top [lindex [bar emitter $ex1 $ey2 1] 3]
 slab 3 7 $x_left $y_tank $x_right $y_tank_top
 port_label tank metal3 [expr {$ex1 + 8.3}] $ey2
 
-# vcas: Q2's and Q2b's base bars down to a metal2 strip, left to the vcas stack
+# vcas strip and stack
 foreach x [list $ex1 $x_q2b] {
     strap [bar base $x $ey2 1] -1 1.08
 }
@@ -166,8 +164,7 @@ set y_vcas [expr {$ey2 - 1.05}]
 rect metal2 57.2 [expr {$y_vcas - 3.95}] [lindex [bar base $x_q2b $ey2 1] 2] $y_vcas
 slab 2 6 57.2 [expr {$y_vcas - 3.95}] 61.6 $y_vcas
 
-# feed at the clamps: collectors down to a metal2 and metal3 strip, then a
-# stack at its right end
+# clamp collectors to feed
 foreach x [list $ex1 $x_q2b] {
     strap [bar collector $x $eyc -1] -1 1.43
 }
@@ -188,8 +185,7 @@ lassign [mim c_be C_be 69.8 80.5] x1 y1 x2 y2
 mark C_be [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
 rect metal6 44.5 79.0 [expr {$x1 + 1.1}] [expr {$y2 + 0.6}]
 
-# D_in beside the bias stack: collector down to the base strip, base and
-# emitter across to the emitter strap on metal3
+# D_in beside the bias stack
 set ex 54.78
 set ey 86.21
 put npn13G2 D_in [expr {$ex - 3.28}] [expr {$ey - 3.71}] v
@@ -207,8 +203,7 @@ tie 50.45 82.6 51.05 89.4
 rect metal1 58.6 88.8 63.45 89.4
 rect metal1 50.45 89.3 59.2 89.9
 
-# R_b hangs from the base strip; its far end climbs to TopMetal1 and runs
-# down to C_ref
+# R_b from the base strip, C_ref at its far end
 strip r_b R_b 52.5 72.975 1 7.4
 mark R_b 54.8 71.0
 slab 2 6 51.1 66.6 53.9 69.2
@@ -219,8 +214,7 @@ mark C_ref [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
 rect metal6 0 32.0 14.0 36.0
 port_label ref metal6 0.5 34.0
 
-# M_pd at the top left: drains to a metal2 bar below it and down into
-# C_in's upper plate, sources to its ring, gate across to C_pdg and R_pdg
+# M_pd at the top left
 set x_pd 1.96
 set y_pd 95.46
 put $cell(m_pd) M_pd $x_pd $y_pd
@@ -252,7 +246,7 @@ rect metal2 [expr {$x_pd + 0.45}] [expr {$y - 0.105}] 17.3 107.9
 slab 2 6 12.0 103.5 17.3 107.9
 rect metal6 17.0 103.5 20.0 107.9
 
-# C_pdg beside M_pd's gate, R_pdg under the gate stack, pd_lv on the left edge
+# C_pdg and R_pdg at M_pd's gate
 lassign [mim c_pdg C_pdg 18.0 86.8] x1 y1 x2 y2
 mark C_pdg [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
 lassign [strip r_pdg R_pdg 15.0 96.5 0.5 3.3] upper lower
@@ -263,7 +257,7 @@ rect via2 14.85 94.3 15.15 94.7
 rect metal3 0 94.2 15.3 94.8
 port_label pd_lv metal3 0.5 94.5
 
-# vcas: the stack's TopMetal1 down into C_vcas, and on to the bottom edge
+# C_vcas and the vcas port
 lassign [mim c_30 C_vcas 56.0 20.0] x1 y1 x2 y2
 mark C_vcas [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
 rect metal6 57.2 45.0 61.6 $y_vcas
@@ -332,11 +326,10 @@ rect metal7 99.0 80.0 137.0 100.0
 rect via6 99.05 80.05 136.95 99.95
 rect via5 [expr {$x_mid - 6.8}] [expr {$y_mid - 7.0}] [expr {$x_mid + 6.8}] [expr {min($y_mid + 7.0, 99.4)}]
 
-# Tank up to the top edge on TopMetal2, between the emitter strap and R_E
+# tank to the top edge
 rect metal7 87.0 $y_tank 97.0 $top
 
-# Output: C_out beside the tank plate, C_tap under it; out and det_rf on
-# TopMetal2 to the right edge
+# C_out, C_tap, out and det_rf
 lassign [mim c_out C_out 114.0 55.3] x1 y1 x2 y2
 mark C_out [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
 rect metal6 110.0 56.5 116.0 68.5
@@ -350,7 +343,7 @@ rect metal5 125.0 46.5 130.5 52.5
 slab 5 7 126.5 47.0 130.5 52.5
 rect metal7 126.5 45.5 192.0 49.5
 
-# Feed: C_feed1 at the top edge, C_feed2 under it, the port beside the tank's
+# feed MIMs at the feed port
 lassign [mim c_30 C_feed1 138.0 76.8 180] x1 y1 x2 y2
 mark C_feed1 [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
 lassign [mim c_30 C_feed2 138.0 44.0] x1 y1 x2 y2
@@ -363,7 +356,7 @@ port_label feed metal7 113.0 [expr {$top - 0.5}]
 rect metal6 112.2 41.0 117.0 [expr {$y_feed - 1.5}]
 rect metal6 112.2 41.0 145.0 45.0
 
-# R_feed at the top right, vcc up to the edge
+# R_feed and vcc
 lassign [strip r_feed R_feed 177.0 105.93 10 2] upper lower
 mark R_feed 177.0 102.0
 rect metal2 [expr {[lindex $upper 0] + 0.05}] [lindex $upper 1] [expr {[lindex $upper 2] - 0.05}] $top
@@ -380,7 +373,7 @@ lassign $lower x1 y1 x2 y2
 rect metal1 $x1 [expr {$y1 - 1.145}] $x2 $y2
 rect via1 [expr {$x1 + 0.18}] [expr {$y1 - 1.045}] [expr {$x2 - 0.18}] [expr {$y1 - 0.245}]
 
-# C_osh, R_sh, R_osh and C_dsh in the right column
+# C_osh, R_sh, R_osh and C_dsh
 lassign [mim c_out C_osh 172.0 53.0] x1 y1 x2 y2
 mark C_osh [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
 rect metal6 186.0 59.0 192.0 65.0
