@@ -32,16 +32,16 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resistor_layers.py
 	klayout -b -r layout/resistor_layers.py -rd source=build/layout/$*_raw.gds -rd target=$@
 
 # the core's Nx 10 npn13G2 comes from the kit's KLayout PCell
-build/layout/lna_core.gds: build/layout/npn13G2_nx10.gds
+build/layout/lna_core.gds: build/layout/npn13G2_nx10.gds layout/rf.tcl
 build/layout/npn13G2_nx10.gds: layout/npn_cell.py
 	@mkdir -p build/layout
 	klayout -b -r layout/npn_cell.py -rd pdk=$(PDK_ROOT)/ihp-sg13g2 -rd target=$@
 
 picture: doc/lna_bias_layout.png doc/lna_core_layout.png
 doc/lna_bias_layout.png: build/layout/lna_bias.gds layout/plot.py
-	klayout -zz -r layout/plot.py -rd source=$< -rd target=$@ -rd width=1000 -rd height=750
+	klayout -zz -r layout/plot.py -rd source=$< -rd marks=build/layout/lna_bias.log -rd target=$@ -rd width=1000 -rd height=750
 doc/lna_core_layout.png: build/layout/lna_core.gds layout/plot.py
-	klayout -zz -r layout/plot.py -rd source=$< -rd target=$@ -rd width=1200 -rd height=650
+	klayout -zz -r layout/plot.py -rd source=$< -rd marks=build/layout/lna_core.log -rd target=$@ -rd width=1400 -rd height=820
 
 clean:
 	rm -rf build
