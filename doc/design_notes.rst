@@ -1511,9 +1511,10 @@ with helpers in ``layout/rf.tcl``, and no net runs to a trunk:
   tank's TopMetal1.
 - R_E's four strips sit in two columns right of the emitter strap. The bar
   between the rows feeds the facing heads, with the ``esense`` label at its
-  centre, and a tongue takes it up to the top edge for Le. The outer bars climb
-  through Via3 to a Metal4 and Metal5 plate over the block, whose centre is the
-  ``vss`` label. The plane reaches that label only from above, through a
+  centre, and a tongue takes it up to the top edge for Le. The bar and the
+  tongue are Metal1 and Metal2 only. The outer bars climb through Via2 to a
+  plate of Metal3 to Metal5 over the block, whose centre is the ``vss`` label
+  on Metal3. The plane reaches that label only from above, through a
   TopMetal1 and TopMetal2 finger from C_feed1's lower plate with its cuts round
   the label, so the strap carries R_E's current alone.
 - R_b hangs from Q1's base strip, and its far end climbs to TopMetal1 and runs
@@ -1601,8 +1602,8 @@ net             mA       narrowest drawn line                      fewest cuts a
 =============== ======== ========================================= ====================================
 ``emit``        6.70     strap, Metal3 to Metal5, 18.5 um          80 Via1 (kit), 135 Via2
 ``mid``         6.70     plate, Metal2 5.96 um and Metal3 5.2 um   135 Via1 at each collector
-``esense``      6.70     tongue, Metal1 to Metal3, 6.0 um          424 Via1, 424 Via2
-R_E's return    6.70     outer bars, Metal1 to Metal3, 6.0 um      1764 Via3, 256 TopVia1 at the label
+``esense``      6.70     tongue, Metal1 and Metal2, 6.0 um         636 Via1
+R_E's return    6.70     outer bars, Metal1 to Metal3, 6.0 um      1916 Via1, 256 TopVia1 at the label
 ``tank``        6.70     TopMetal2, 10.0 um                        80 Via1 (kit), 135 Via2 per npn
 ``feed``        6.70     TopMetal1 to C_feed1, 3.3 um              70 Via1 at R_feed, 39 TopVia1
 ``vcc``         6.70     Metal2, 9.86 um                           47 Via1 at R_feed
@@ -1640,3 +1641,57 @@ middles of the heads sit 9.2 um either side of the labels. Centring the return
 on the Metal4 and Metal5 plate took the spreading from 79 to 43 mohm. Metal5 on
 the bars moved it by 3 mohm and other bar heights by up to 5 mohm, and cut arrays
 split into small tiles made it worse.
+
+Third attempt at the test pin's wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One point of tracking error is 29.5 mohm in R_E's branch. The kit's model
+with ``postsim=1`` takes 0.265 ohm off each head, 132 mohm for both sides of
+four strips, so the two sides' effective resistances (the ``Rw`` meshes of the
+resistive extraction solved as a network, from each label to the four heads
+joined) may add up to 161 mohm at most. The drawn layout gave 192.6 mohm.
+
+Magic meshes the heads finely. Every contact of an rppd head is a 15 ohm
+resistor of its own, so the head metal and the bars carry real lateral
+currents. Solving the raw network of ``extresist`` and summing the power in
+each resistor showed where the drawn layout lost it. On each side 75 mohm sit
+in the head contacts. The ``esense`` side loses 0.8 mohm in cuts and 11.8 mohm
+in lateral metal, mostly along the heads nearest the label. The ``vss`` side
+loses 8.9 mohm in the cuts of the outer bars and 17.3 mohm in lateral metal,
+along the bars and in the plate round the label.
+
+=============================================================== ======== ====== =========
+variant                                                         esense   vss    sum - 132
+=============================================================== ======== ====== =========
+drawn: sense bar Metal1 to Metal3, plate Metal4 and Metal5       89.3    103.3  60.6
+``esense`` label on Metal2 or Metal3                             96.3    103.3  67.6
+sense bar without its Via1 (Metal1 alone)                        106.3   103.3  77.6
+sense bar without its Via2                                       92.2    103.3  63.5
+upper row at 95.0 um (99.0 drawn)                                93.2    99.8   61.0
+upper row at 89.0 um                                             108.1   96.2   72.3
+upper row at 85.5 um                                             154.7   94.9   117.6
+``vss`` label on Metal5                                          89.3    111.8  69.1
+TopMetal1 in the plate with the label, plane on TopMetal2 only   89.3    134.7  92.0
+plane's landing cuts 6 um square round the label                 89.3    103.3  60.6
+sense bar Metal1 and Metal2, plate Metal3 to Metal5              92.2    98.7   58.9
+the same with the ``vss`` label on Metal3 (kept)                 92.2    96.5   56.8
+the same with the ``vss`` label on Metal5                        92.2    107.2  67.4
+=============================================================== ======== ====== =========
+
+All figures are in mohm. The kept variant gives Metal3 to the return plate, so
+the outer bars climb one level less and the plate spreads on three metals. The
+sense bar loses Metal3 and rises by 2.9 mohm, and the return falls by 6.8
+mohm. Landing cuts reaching 10 um from the label lowered the return to 101.9
+mohm, but only because R_E's current then ran through the plane's TopMetal
+finger, so that variant was not used. With TopMetal1 in the plate, the loss
+rose in the plate right round the label, under the plane's landing.
+
+``make rc-study CORNER=tt`` with the kept variant still fails. The tracking
+error moves by 1.92 points (2.05 before), S21 by -0.40 dB and the core current
+by -0.53%. ``signoff run signoff/lna_core.toml`` stays DRC clean and LVS
+matched, and ``core_s21`` is unchanged (13.03 dB at ss_hot). The sum must fall
+by another 27 mohm. Neither label can move far from the middle of its heads,
+and every extra level of cuts at the outer bars costs about 3 mohm, so the
+two rows of mirrored strips seem unable to reach it. A layout in which each
+net meets its four heads in one region of its own, so that neither return has
+to cross the other, is the next step to try.

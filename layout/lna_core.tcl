@@ -265,10 +265,11 @@ rect metal6 60.0 0 64.0 25.0
 port_label vcas metal6 62.0 0.5
 
 # R_E: four strips in two columns. The sense bar between the rows feeds the
-# facing heads, with the esense label at its centre. The outer bars climb to
-# a metal4 and metal5 plate over the whole block, whose centre is the vss
-# label, and the plane reaches that label from above on TopMetal. A tongue
-# takes the sense bar up to Le at the top edge.
+# facing heads, with the esense label at its centre. The sense bar and its
+# tongue up to Le at the top edge stay on metal1 and metal2, so that the
+# outer bars can climb to a plate of metal3 to metal5 over the whole block.
+# The vss label sits on the plate's metal3 at its centre, and the plane
+# reaches it from above on TopMetal.
 set x_re1 101.0
 set x_re2 119.4
 set y_lo 81.945
@@ -287,32 +288,29 @@ set bars [list 75.6 [expr {$y_lo - 0.345}] [expr {$y_lo + 0.345}] [expr {$y_hi -
 set cuts [list $x1 [expr {$x_mid - 8.2}] [expr {$x_mid - 7.2}] [expr {$x_mid + 7.2}] \
     [expr {$x_mid + 8.2}] $x2]
 foreach {lo hi} $bars side {outer inner outer} {
-    foreach layer {metal1 metal2 metal3} {
+    set layers {metal1 metal2}
+    if {$side eq "outer"} {
+        lappend layers metal3
+        rect via2 [expr {$x1 + 0.1}] [expr {$lo + 0.1}] [expr {$x2 - 0.1}] [expr {$hi - 0.1}]
+    }
+    foreach layer $layers {
         rect $layer $x1 $lo $x2 $hi
     }
     rect via1 [expr {$x1 + 0.1}] [expr {$lo + 0.65}] [expr {$x2 - 0.1}] [expr {$hi - 0.65}]
-    rect via2 [expr {$x1 + 0.1}] [expr {$lo + 0.1}] [expr {$x2 - 0.1}] [expr {$hi - 0.1}]
-    if {$side eq "outer"} {
-        foreach {left right} $cuts {
-            rect via3 [expr {$left + 0.2}] [expr {$lo + 0.1}] [expr {$right - 0.2}] [expr {$hi - 0.1}]
-        }
-    }
 }
 foreach {left right} $cuts {
-    slab 4 5 $left 75.6 $right 107.4
+    slab 3 5 $left 75.6 $right 107.4
 }
 foreach {left right} [lrange $cuts 1 end-1] {
-    slab 4 5 $left [expr {$y_mid - 4.5}] $right [expr {$y_mid + 4.5}]
+    slab 3 5 $left [expr {$y_mid - 4.5}] $right [expr {$y_mid + 4.5}]
 }
-foreach layer {metal1 metal2 metal3} {
+foreach layer {metal1 metal2} {
     rect $layer 85.9 [expr {$y_lo + 0.345}] $x1 [expr {$y_hi - 0.345}]
     rect $layer 85.9 [expr {$y_lo + 0.345}] 91.9 $top
 }
-foreach level {1 2} {
-    rect via$level 86.1 [expr {$y_lo + 0.545}] 91.7 [expr {$top - 0.2}]
-}
+rect via1 86.1 [expr {$y_lo + 0.545}] 91.7 [expr {$top - 0.2}]
 port_label esense metal1 $x_mid $y_mid
-port_label vss metal4 $x_mid $y_mid
+port_label vss metal3 $x_mid $y_mid
 
 # The plane's way to the vss label: C_feed1's lower plate, extended left,
 # and the plane under it climb to a TopMetal1 and TopMetal2 finger, whose

@@ -169,7 +169,7 @@ the top edge beside `feed`, whose two MIMs sit at the port, and `out` and
 return climbs to a strap of its own whose centre is the `vss` label. vss is
 otherwise one plane on Metal1 and Metal2 under the decoupling MIMs. Extracted
 with wire resistance (`parasitics = "rc"`), S21 at tt falls by 0.40 dB and the
-core current by 0.5%, and the atest tracking moves by 2.05 points, against the
+core current by 0.5%, and the atest tracking moves by 1.92 points, against the
 1 point that the design asks for. The design notes give the per-net
 resistances, the line widths and cut counts against the electromigration
 ratings, and what is left in the test-pin error.
