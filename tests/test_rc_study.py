@@ -152,17 +152,67 @@ def test_zero_current_has_no_ratio():
     assert failures == ["power.core_ma is 0 with capacitance only, so it has no relative change"]
 
 
+def compare_files(capacitance, resistance, pending="rc_study_pending_none.txt"):
+    return rc_study.main(["--compare", str(capacitance), str(resistance), "--pending", str(CASES / pending)])
+
+
 def test_command_line(tmp_path, capsys):
     resistance = tmp_path / "resistance.txt"
     resistance.write_text(with_figure(RESISTANCE, "atest", "track_error_pct", "2281.4"))
-    assert rc_study.main(["--compare", str(CASES / "rc_study_capacitance.txt"), str(resistance)]) == 1
+    assert compare_files(CASES / "rc_study_capacitance.txt", resistance) == 1
     out = capsys.readouterr().out
     assert out.splitlines()[-1] == "RC STUDY FAIL at tt"
     assert "atest.track_error_pct moved +2281.4 points, more than 1 point" in out
-    assert rc_study.main(["--compare", str(CASES / "rc_study_capacitance.txt"),
-                          str(CASES / "rc_study_resistance.txt")]) == 0
+    assert compare_files(CASES / "rc_study_capacitance.txt", CASES / "rc_study_resistance.txt") == 0
     assert capsys.readouterr().out.splitlines()[-1] == "RC STUDY PASS at tt"
-    assert rc_study.main(["--compare", str(CASES / "rc_study_capacitance.txt"), str(tmp_path / "absent")]) == 1
+    assert compare_files(CASES / "rc_study_capacitance.txt", tmp_path / "absent") == 1
+
+
+# misses listed in signoff/pending
+def test_listed_miss_is_open(tmp_path, capsys):
+    resistance = tmp_path / "resistance.txt"
+    resistance.write_text(with_figure(RESISTANCE, "atest", "track_error_pct", "1.92"))
+    assert compare_files(CASES / "rc_study_capacitance.txt", resistance, "rc_study_pending_atest.txt") == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[-1] == "RC STUDY OPEN at tt"
+    assert "atest.track_error_pct moved +1.9196 points, more than 1 point (listed in signoff/pending)" in out[-2]
+
+
+def test_listing_excuses_no_other_figure(tmp_path, capsys):
+    resistance = with_figure(RESISTANCE, "atest", "track_error_pct", "1.92")
+    resistance = with_figure(resistance, "sp", "s21_db", "13.0")
+    (tmp_path / "resistance.txt").write_text(resistance)
+    assert compare_files(CASES / "rc_study_capacitance.txt", tmp_path / "resistance.txt",
+                         "rc_study_pending_atest.txt") == 1
+    out = capsys.readouterr().out
+    assert out.splitlines()[-1] == "RC STUDY FAIL at tt"
+    assert "  sp.s21_db moved -1.119 dB, more than 0.5 dB\n" in out
+
+
+def test_listed_figure_that_did_not_run_fails(tmp_path, capsys):
+    (tmp_path / "resistance.txt").write_text(with_figure(RESISTANCE, "atest", "track_error_pct", "nan"))
+    assert compare_files(CASES / "rc_study_capacitance.txt", tmp_path / "resistance.txt",
+                         "rc_study_pending_atest.txt") == 1
+    assert "atest.track_error_pct is missing or unparsed with resistance" in capsys.readouterr().out
+
+
+def test_listed_figure_that_passes_fails(capsys):
+    assert compare_files(CASES / "rc_study_capacitance.txt", CASES / "rc_study_resistance.txt",
+                         "rc_study_pending_atest.txt") == 1
+    out = capsys.readouterr().out
+    assert "atest.track_error_pct is listed in signoff/pending but did not miss: remove its row" in out
+
+
+@pytest.mark.parametrize("row", ["rc_study.atest.atest_mv  not a limited figure", "rc_study.sp.s21_db"])
+def test_garbled_listing_fails(row):
+    with pytest.raises(rc_study.StudyError):
+        rc_study.listed_misses(row + "\n")
+
+
+def test_listings_are_read():
+    listed = rc_study.listed_misses((CASES / "rc_study_pending_atest.txt").read_text())
+    assert listed == {"atest.track_error_pct": "the test pin's wiring, three recorded attempts"}
+    assert rc_study.listed_misses((CASES / "rc_study_pending_none.txt").read_text()) == {}
 
 
 # configuration with resistance

@@ -14,6 +14,8 @@ import net_resistance
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/despike_lna.toml"
+PENDING = "signoff/pending"
+LISTED = "rc_study."
 BENCHES = ("power", "startup", "atest", "sp")
 SHOWN = ("sp", "startup", "power", "atest")
 
@@ -233,13 +235,49 @@ def study(corner, jobs, config_path):
     return failures + judged
 
 
-def verdict(failures, corner):
-    if failures:
-        for failure in failures:
-            print(f"  {failure}")
+# misses listed in signoff/pending
+def listed_misses(text):
+    """{figure: reason} of the rows keyed rc_study.FIGURE in the pending list."""
+    result = {}
+    for line in text.splitlines():
+        key, _, reason = line.strip().partition(" ")
+        if not key.startswith(LISTED):
+            continue
+        figure = key[len(LISTED):]
+        if figure not in LIMITS:
+            raise StudyError(f"pending: {key} names no limited figure")
+        if not reason.strip():
+            raise StudyError(f"pending: {key} gives no reason")
+        result[figure] = reason.strip()
+    return result
+
+
+def sort_failures(failures, listed):
+    """(failures that fail the study, listed misses). Only a figure that ran and moved too far can be
+    a listed miss; a listed figure that did not miss fails, so that its row is removed."""
+    failing, misses = [], []
+    for failure in failures:
+        figure = failure.split(" ", 1)[0]
+        if figure in listed and failure.startswith(f"{figure} moved "):
+            misses.append(failure)
+        else:
+            failing.append(failure)
+    for figure in listed:
+        if not any(failure.split(" ", 1)[0] == figure for failure in failures):
+            failing.append(f"{figure} is listed in {PENDING} but did not miss: remove its row")
+    return failing, misses
+
+
+def verdict(failures, corner, listed=None):
+    failing, misses = sort_failures(failures, listed or {})
+    for failure in failing:
+        print(f"  {failure}")
+    for miss in misses:
+        print(f"  {miss} (listed in {PENDING})")
+    if failing:
         print(f"RC STUDY FAIL at {corner}")
         return 1
-    print(f"RC STUDY PASS at {corner}")
+    print(f"RC STUDY {'OPEN' if misses else 'PASS'} at {corner}")
     return 0
 
 
@@ -248,9 +286,16 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--jobs", type=int, default=4, help="signoff sim runs at once")
     parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--pending", default=PENDING, help="the pending list, for misses that are listed")
     parser.add_argument("--compare", nargs=2, metavar=("CAPACITANCE", "RESISTANCE"),
                         help="only compare two saved outputs of signoff sim, each holding every bench")
     args = parser.parse_args(argv)
+
+    try:
+        listed = listed_misses((ROOT / args.pending).read_text())
+    except (OSError, StudyError) as error:
+        print(f"rc_study: {error}", file=sys.stderr)
+        return 1
 
     if args.compare:
         try:
@@ -260,7 +305,7 @@ def main(argv=None):
             return 1
         rows, failures = compare(*({bench: text for bench in SHOWN} for text in texts), args.corner)
         print(table(rows, args.corner))
-        return verdict(failures, args.corner)
+        return verdict(failures, args.corner, listed)
 
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -269,7 +314,7 @@ def main(argv=None):
     except (OSError, StudyError) as error:
         print(f"rc_study: {error}", file=sys.stderr)
         return 1
-    return verdict(failures, args.corner)
+    return verdict(failures, args.corner, listed)
 
 
 if __name__ == "__main__":
