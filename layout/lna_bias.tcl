@@ -592,6 +592,34 @@ foreach {side outward} {D -0.45 S 0.45} {
     rect metal1 $x [expr {$y - 0.105}] [expr {$x + $outward}] [expr {$y + 0.105}]
 }
 
+# Names for the layout picture, at the middle of each group's cells
+
+proc mark_group {name cells} {
+    set xs {}
+    set ys {}
+    foreach inst $cells {
+        select cell $inst
+        lassign [box values] x1 y1 x2 y2
+        select clear
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    set x [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+    puts "MARK $name [snap $x] [snap $y]"
+}
+mark_group Q_a,Q_b {Q_a Q_b1 Q_b2 Q_b3 Q_b4 Q_b5 Q_b6 Q_b7 Q_b8}
+mark_group Q_ref {Q_ref}
+mark_group M_ref {M_ref_1}
+mark_group M_ref {M_ref_2}
+mark_group M_a,M_b {M_a1 M_b1 M_b2 M_a2}
+mark_group M_rail {M_rail}
+mark_group M_vsw {M_vsw}
+mark_group C_rail {C_rail}
+mark_group R_m {R_m_1 R_m_5}
+mark_group R_hold {R_hold1_1 R_hold2_12}
+mark_group R_rep {R_rep_1 R_rep_3}
+
 # Tracks, trunks and port labels, then the GDS
 
 finish $nets $ports $top_edge $out
