@@ -1390,104 +1390,22 @@ one, to the right of the reference taps, with the sheet's pins moved out to make
 room. The netlist of the new sheet is identical to that of the old sheet with the
 lift, after R_lo_lift was turned so that its first terminal stays on ``lift``.
 
-Wire resistance study
----------------------
+R_b moved into the core
+-----------------------
 
-Sign-off extracts the drawn blocks with capacitance only, so a layout can pass
-every row with tens of ohms in series with R_E. ``make rc-study`` (``CORNER=tt`` by
-default) checks the wire resistance on its own. It writes a copy of the macro's
-configuration to ``build/rc-study/CORNER/``, in which every ``[[cell]]`` entry with a
-layout (today ``lna_core`` and ``lna_bias``) gets ``parasitics = "rc"``. It then runs
-``sp``, ``startup``, ``power`` and ``atest`` through ``signoff sim`` on the original and
-on the copy, one ngspice thread per run and at most ``RC_JOBS`` (4) runs at a time,
-and prints every figure with capacitance only, with resistance, and the change. The
-study fails when a limited figure moves too far:
+The first drawn bias carried R_b, so Q1's base line left the core with the whole
+RF swing on it (0.30 to 1.52 V at +2.5 dBm) and ran past the lv inverter that
+drives ``pd_lv_b``. R_b (rppd 1/7.4 um, 1.98 kohm) and its shunt MIM C_ref
+(30/30 um, 1.35 pF) now sit in ``lna_core``. R_b feeds Q1's base directly, C_ref
+holds its far end at RF ground, and the core's port ``ref`` replaces ``bias``, so
+the line between the blocks carries DC only. R_b is the filter's only series
+element, which keeps Q1's base current on the M · R_b that the Q_ref side matches,
+and the filter's time constant is 2.7 ns against the 200 ns start-up. The port
+order is unchanged, so ``lna_rf`` and the loop bench only rename the net.
 
-=========================  =====================================
-figure                     largest change allowed
-=========================  ============================================
-``sp.s21_db``              0.5 dB
-``sp.core_ma``             5% of the capacitance-only value
-``power.core_ma``          5% of the capacitance-only value
-``atest.track_error_pct``  1 percentage point
-=========================  ============================================
+On the schematic the move changes nothing: ``sp`` at tt gives 12.393 dB and
+4.882 mA before and after it (``signoff sim ... sp --corner tt --schematic``).
 
-A run that fails, a figure line that does not parse, or a limited figure that is
-missing or not a number also fails the study. Note that ``signoff sim`` exits 1 when
-a row is missed, which the copy with resistance may well do, so the study judges
-the printed figures and counts only other exit codes as failed runs. By default
-``signoff sim`` works in ``build/signoff/NAME.sim.BENCH``, so two runs of one bench
-of one configuration would share a folder. Each run of the study therefore gets its
-own ``--out`` folder under ``build/rc-study/CORNER/``. ``make check`` runs the study at
-tt after ``signoff``. Other corners run outside CI, for example ``make rc-study
-CORNER=ss_hot``.
-
-The study also runs ``signoff extract`` on the copy and prints a table of each
-drawn block's nets (``tools/net_resistance.py``). For every net it gives the
-effective resistance from the port node to the farthest device terminal and to all
-the terminals joined together. The wire resistors form meshes, so both come from
-the net's conductance matrix and not from single resistors. Magic gives npn13G2
-wiring no resistance, so npn terminals always sit on the port node and read 0 ohm.
-The table lists them in a column of their own. The body terminal of each resistor
-reaches vss only through the substrate (1 to 3 kOhm here), so those terminals are
-left out of the figures.
-
-On the core and bias of this revision (the core routed to Metal3 tracks and Metal4
-trunks) the study fails at tt:
-
-=========================  ================  ===============  ===============
-figure                     capacitance only  with resistance  change
-=========================  ================  ===============  ===============
-``sp.s21_db``              14.119            -10.692          -24.811 dB
-``sp.core_ma``             4.8885            1.1982           -75.49%
-``power.core_ma``          4.8879            1.1981           -75.49%
-``atest.track_error_pct``  0.00042636        2281.4           +2281.4 points
-``sp.s11_max_db``          -13.048           -6.1056          +6.94 dB
-``startup.settle_ns``      73.182            63.234           -9.95 ns
-``power.total_mw``         10.22             3.2242           -7.00 mW
-=========================  ================  ===============  ===============
-
-The core's nets, with the schematic names of the devices found from their models
-and sizes:
-
-============  ===========================  =========  ================  =========================
-net           farthest terminal            to it      all wired joined  on the port node
-============  ===========================  =========  ================  =========================
-``pd_gate``   R_pdg                        108.0 ohm  8.7 ohm           M_pd, one gate
-``pd_lv``     R_pdg                        84.0 ohm   84.0 ohm
-``osh``       R_osh                        72.0 ohm   72.0 ohm          C_osh
-``vss``       M_pd bulk                    63.6 ohm   5.9 ohm           every npn substrate
-``out``       R_sh                         59.1 ohm   11.6 ohm
-``vcc``       R_feed                       58.2 ohm   58.2 ohm
-``feed``      R_feed                       54.9 ohm   11.6 ohm          D_cl1, D_cl2
-``esense``    one R_E strip                52.5 ohm   34.0 ohm
-``in``        M_pd, one source             35.3 ohm   0.03 ohm
-``det_rf``    C_tap                        23.5 ohm   13.0 ohm
-``tank``      C_tap                        23.0 ohm   12.8 ohm          Q2, Q2b, D_cl1, D_cl2
-``vcas``      C_vcas                       20.0 ohm   20.0 ohm          Q2, Q2b
-``emit``      C_be                         6.2 ohm    6.2 ohm           Q1, D_in
-``bias``      C_be                         2.4 ohm    0.07 ohm          Q1, D_in
-``mid``       none                         0          0                 Q1, Q2, Q2b
-============  ===========================  =========  ================  =========================
-
-In the bias the largest are ``start`` (151 ohm to an NMOS source), ``pd_hv`` (129
-ohm), ``hold_top`` (125 ohm), ``pd_hv_b`` (122 ohm), ``hold_bot`` (112 ohm), ``ref``
-(109 ohm) and ``ptat_e`` (104 ohm to its rppd). Its supplies reach their farthest
-terminal through 73 ohm (``vcc``) and 84 ohm (``vss``). The rppd and rhigh chains sit
-about 31 ohm from each node between two of their strips.
-
-A whole ``make rc-study CORNER=tt RC_JOBS=3`` took 367 s of user and 7 s of system
-time, and 3.1 minutes, on the eight-core machine shared with other work. The two
-``power`` runs took 125 s (capacitance only) and 183 s (with resistance), the two
-``startup`` runs 14 and 22 s, and ``sp`` and ``atest`` under 10 s each.
-
-The ``soa`` script now names, beside the worst lv and hv MOS, the two terminals and
-nodes across which the worst voltage was seen. ``signoff sim signoff/despike_lna.toml
-soa --corner ff_cold`` on this revision gives 1.4184 V on the NMOS of the kit
-inverter ``xipc`` (``sg13g2_inv_1``), from its drain on ``pd_lv_b`` to its source on
-ground. The worst hv MOS (1.9347 V) is an NMOS in the bias, from its gate on
-``pd_lv_b`` to its source on ``pd_hv``.
-=======
 Core redrawn as an RF layout
 ----------------------------
 
@@ -1695,3 +1613,172 @@ and every extra level of cuts at the outer bars costs about 3 mohm, so the
 two rows of mirrored strips seem unable to reach it. A layout in which each
 net meets its four heads in one region of its own, so that neither return has
 to cross the other, is the next step to try.
+
+Bias redrawn for DC only
+------------------------
+
+With R_b and C_ref gone, ``layout/lna_bias.tcl`` was redrawn. From the bottom,
+the npn block (the 3 by 3 centroid with R_ptat, R_ref, Q_ref and R_m beside it),
+the PMOS row on the rail, the PMOS row on vcc and the NMOS row. The hold
+resistors, R_rep and C_rail fill the corner left of the npn block. Small signals
+still drop to tracks and meet trunks at the left edge, where ``pd_lv`` and
+``pd_lv_b`` take the two outermost trunks. ``ref``, ``vcas`` and the vss spine run
+at the right edge, more than 30 um from any lv wire. The ``vss`` label sits on
+R_ref's lower head, ``vcas`` on R_v's lower head and ``bias_sense`` on R_rep's top
+head, so that each sense is taken where its own current flows, which puts those
+three ports inside the block.
+
+M_ref, the ratio device of the mirror, is now in the mirror's common-centroid
+row as two halves of ten 10/1 um fingers: dummy, M_ref_1, M_a1, M_b1, M_b2, M_a2,
+M_ref_2, dummy. Every PMOS on the rail uses the same finger. The resistor strips
+were re-cut for the new floor plan (R_m 5 x 19.2 um, R_rep 3 x 19.135 um, R_hold1
+6 x 23.665 um, R_hold2 12 x 22 um), and the planted mirror fault was refitted to
+the new script.
+
+``signoff run signoff/lna_bias.toml`` (branch run before the merge) gave DRC
+clean, LVS matched, 16,630 um² (28,496 before), 722 fF of wiring (847 before),
+``bias_startup`` 66.0 to 101.7 ns over the five corners (worst at ss_cold), and
+the planted fault caught by LVS.
+
+With resistance the bias moves its figures by less than 0.2% at tt. These come
+from copies of the macro's configuration with the core simulated from its
+schematic and the bias extracted with and without ``parasitics = "rc"``
+(``signoff sim`` at tt; vcas, ``bias_sense`` and idet from an ``.op`` deck of the
+same circuit, which reproduces ``power``'s core current to 0.02%):
+
+===================== ========== ===============
+figure                capacitance with resistance
+===================== ========== ===============
+core current, power   4.9240 mA  4.9201 mA
+bias and detector     0.75281 mA 0.75142 mA
+S21                   12.413 dB  12.411 dB
+start-up              81.88 ns   82.38 ns
+atest tracking        0.00082%   0.00076%
+vcas                  1.71203 V  1.71116 V
+bias_sense            0.62498 V  0.62452 V
+idet                  20.598 uA  20.564 uA
+===================== ========== ===============
+
+``ref_e`` and R_ref's vss return read 2.65 and 2.52 ohm in the resistive
+extraction, about 1% of R_ref. About 2.5 ohm of each is Magic's 15 ohm for each
+of R_ref's six head contacts, of which the kit's rppd model with ``postsim=1``
+takes about 2.25 ohm back out. The drawn metal is about 0.15 and 0.02 ohm.
+
+Every bias net above 0.1 mA at ff_hot, with its current from an ``.op`` of the
+schematic at ff_hot, against the SG13G2 Process Specification, section 2.15,
+with a factor of 2 in hand:
+
+============ ======== ================================================ ================================================
+net          mA       narrowest drawn line                             fewest cuts at a change of layer
+============ ======== ================================================ ================================================
+``vcc``      0.70     Metal3 band 2.15 um (0.70 mA)                    24 Via3 and Via4 into the stub; 5 Via2 per strip (52 uA)
+``vss``      0.65     Metal4 spine 3.0 um (0.27 mA)                    12 a level at the spine (0.27 mA)
+``rail``     0.52     Metal3 band 2.15 um (0.52 mA)                    156 Via3; 5 Via2 per M_rail strip (52 uA)
+``ref``      0.275    Metal3 1.4 um with Metal5 3.0 um alongside       12, 27 and 28 on the main path; 2 Via2 per drain (27.5 uA)
+``ref_e``    0.267    Metal1 1.4 um inside Q_ref's cell                none, all Metal1
+``vcas_top`` 0.18     Metal3 band 2.15 um                              5 Via2 per strip (36 uA); 24 at R_v
+``vcas``     0.18     Metal3 track 0.4 um (0.106 mA)                   2 Via2 at M_vs; 4 Via3 (0.106 mA)
+``vcas_g``   0.105    Metal3 track 0.4 um, Metal4 trunk 0.5 um         1 Via3 at each of two junctions (0.105 mA)
+============ ======== ================================================ ================================================
+
+The tightest is the single Via3 on ``vcas_g``, 3.8 times under its 0.4 mA. M_ref's
+inner source strips carry two fingers where those of M_a and M_b carry one, so
+its sources sit 43 to 61 uV below M_b's at ff_hot, about 0.03% of its current.
+
+Wire resistance study
+---------------------
+
+Sign-off extracts the drawn blocks with capacitance only, so a layout can pass
+every row with tens of ohms in series with R_E. ``make rc-study`` (``CORNER=tt`` by
+default) checks the wire resistance on its own. It writes a copy of the macro's
+configuration to ``build/rc-study/CORNER/``, in which every ``[[cell]]`` entry with a
+layout (today ``lna_core`` and ``lna_bias``) gets ``parasitics = "rc"``. It then runs
+``sp``, ``startup``, ``power`` and ``atest`` through ``signoff sim`` on the original and
+on the copy, one ngspice thread per run and at most ``RC_JOBS`` (4) runs at a time,
+and prints every figure with capacitance only, with resistance, and the change. The
+study fails when a limited figure moves too far:
+
+=========================  ============================================
+figure                     largest change allowed
+=========================  ============================================
+``sp.s21_db``              0.5 dB
+``sp.core_ma``             5% of the capacitance-only value
+``power.core_ma``          5% of the capacitance-only value
+``atest.track_error_pct``  1 percentage point
+=========================  ============================================
+
+A run that fails, a figure line that does not parse, or a limited figure that is
+missing or not a number also fails the study. Note that ``signoff sim`` exits 1 when
+a row is missed, which the copy with resistance may well do, so the study judges
+the printed figures and counts only other exit codes as failed runs. By default
+``signoff sim`` works in ``build/signoff/NAME.sim.BENCH``, so two runs of one bench
+of one configuration would share a folder. Each run of the study therefore gets its
+own ``--out`` folder under ``build/rc-study/CORNER/``. ``make check`` runs the study at
+tt after ``signoff``. Other corners run outside CI, for example ``make rc-study
+CORNER=ss_hot``.
+
+The study also runs ``signoff extract`` on the copy and prints a table of each
+drawn block's nets (``tools/net_resistance.py``). For every net it gives the
+effective resistance from the port node to the farthest device terminal and to all
+the terminals joined together. The wire resistors form meshes, so both come from
+the net's conductance matrix and not from single resistors. Magic gives npn13G2
+wiring no resistance, so npn terminals always sit on the port node and read 0 ohm.
+The table lists them in a column of their own. The body terminal of each resistor
+reaches vss only through the substrate (1 to 3 kOhm here), so those terminals are
+left out of the figures.
+
+On the first drawn core and bias (commit a5b699f, the core routed to Metal3 tracks
+and Metal4 trunks) the study fails at tt:
+
+=========================  ================  ===============  ===============
+figure                     capacitance only  with resistance  change
+=========================  ================  ===============  ===============
+``sp.s21_db``              14.119            -10.692          -24.811 dB
+``sp.core_ma``             4.8885            1.1982           -75.49%
+``power.core_ma``          4.8879            1.1981           -75.49%
+``atest.track_error_pct``  0.00042636        2281.4           +2281.4 points
+``sp.s11_max_db``          -13.048           -6.1056          +6.94 dB
+``startup.settle_ns``      73.182            63.234           -9.95 ns
+``power.total_mw``         10.22             3.2242           -7.00 mW
+=========================  ================  ===============  ===============
+
+The core's nets, with the schematic names of the devices found from their models
+and sizes:
+
+============  ===========================  =========  ================  =========================
+net           farthest terminal            to it      all wired joined  on the port node
+============  ===========================  =========  ================  =========================
+``pd_gate``   R_pdg                        108.0 ohm  8.7 ohm           M_pd, one gate
+``pd_lv``     R_pdg                        84.0 ohm   84.0 ohm
+``osh``       R_osh                        72.0 ohm   72.0 ohm          C_osh
+``vss``       M_pd bulk                    63.6 ohm   5.9 ohm           every npn substrate
+``out``       R_sh                         59.1 ohm   11.6 ohm
+``vcc``       R_feed                       58.2 ohm   58.2 ohm
+``feed``      R_feed                       54.9 ohm   11.6 ohm          D_cl1, D_cl2
+``esense``    one R_E strip                52.5 ohm   34.0 ohm
+``in``        M_pd, one source             35.3 ohm   0.03 ohm
+``det_rf``    C_tap                        23.5 ohm   13.0 ohm
+``tank``      C_tap                        23.0 ohm   12.8 ohm          Q2, Q2b, D_cl1, D_cl2
+``vcas``      C_vcas                       20.0 ohm   20.0 ohm          Q2, Q2b
+``emit``      C_be                         6.2 ohm    6.2 ohm           Q1, D_in
+``bias``      C_be                         2.4 ohm    0.07 ohm          Q1, D_in
+``mid``       none                         0          0                 Q1, Q2, Q2b
+============  ===========================  =========  ================  =========================
+
+In the bias the largest are ``start`` (151 ohm to an NMOS source), ``pd_hv`` (129
+ohm), ``hold_top`` (125 ohm), ``pd_hv_b`` (122 ohm), ``hold_bot`` (112 ohm), ``ref``
+(109 ohm) and ``ptat_e`` (104 ohm to its rppd). Its supplies reach their farthest
+terminal through 73 ohm (``vcc``) and 84 ohm (``vss``). The rppd and rhigh chains sit
+about 31 ohm from each node between two of their strips.
+
+A whole ``make rc-study CORNER=tt RC_JOBS=3`` took 367 s of user and 7 s of system
+time, and 3.1 minutes, on the eight-core machine shared with other work. The two
+``power`` runs took 125 s (capacitance only) and 183 s (with resistance), the two
+``startup`` runs 14 and 22 s, and ``sp`` and ``atest`` under 10 s each.
+
+The ``soa`` script now names, beside the worst lv and hv MOS, the two terminals and
+nodes across which the worst voltage was seen. ``signoff sim signoff/despike_lna.toml
+soa --corner ff_cold`` on that revision gives 1.4184 V on the NMOS of the kit
+inverter ``xipc`` (``sg13g2_inv_1``), from its drain on ``pd_lv_b`` to its source on
+ground. The worst hv MOS (1.9347 V) is an NMOS in the bias, from its gate on
+``pd_lv_b`` to its source on ``pd_hv``.
