@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the requirements
 and the plan. They worked concrete cases through it by hand and reported the faults
 they could show. A second reading of the plan and the specification added cases C1
-to C4. This table keeps each failing case, the fix, the test or run that covers it,
+to C4. The first whole circuit was read again (D1 to D11), then the first drawn
+core and bias (E1 to E9) and the plan as revised after them (F1 to F5). This table keeps each failing case, the fix, the test or run that covers it,
 and where it stands now. Every status comes from the schematic, in the whole
 ``signoff run`` of this revision unless it names another run. A case that is open
 is also listed in ``signoff/pending``.
@@ -285,3 +286,155 @@ from the schematic unless it says extracted, and names its run.
      - Row ``bias_loop_gain`` (at most -6 dB) at every corner
      - Fixed: the largest loop gain is -9.52 dB at tt and -9.48 dB at ss_cold, the
        worst corner, both on the schematic and extracted (README results).
+   * - E1
+     - The first drawn core was routed like a logic block, to Metal3 tracks and
+       Metal4 trunks. With wire resistance ``esense`` reached R_E through 34 ohm,
+       and the core current fell from 4.89 to 1.20 mA and S21 from 14.1 to
+       -10.7 dB at tt, while sign-off, which extracts capacitance only, passed it.
+     - high
+     - The core is redrawn by signal flow, with short wide straps, a vss plane on
+       Metal1 and Metal2, each MIM on the plane at its node, the tank and feed on
+       top metal, and R_E's strips at ``esense`` with a return of their own.
+     - ``make rc-study`` at tt in CI (S21 within 0.5 dB, core current within 5%,
+       atest tracking within 1 point), at ss_hot recorded; the per-net resistance
+       table in the design notes
+     - Fixed for S21 and the core current, open for the test pin. The core is
+       redrawn (design notes, core redrawn as an RF layout). In the whole CI
+       run of ed96cd7, with resistance, S21 moves by -0.40 dB and the core
+       current by -0.53% at tt (-0.44 dB and -0.45% at ss_hot, outside CI). The
+       test pin's tracking moves by 1.92 points against 1 after three recorded
+       attempts, and is listed in ``signoff/pending``. Q1's emitter path and
+       the ``osh`` wiring miss their drawn budgets and are listed too.
+   * - E2
+     - Q1's 4.9 mA passed single Via2 and Via3 cuts, 12 times their rating, and
+       lines 0.3 to 0.5 um wide; the bias's mirror outputs and feed had the same
+       form.
+     - high
+     - Every line and cut array sized from its current at ff_hot with a factor
+       of 2 under the Process Specification's ratings.
+     - The electromigration tables of both blocks in the design notes
+     - Fixed. Every net of both blocks above 0.1 mA at ff_hot is drawn at least a
+       factor of 2 under its rating: the busiest Via1 array of the core carries
+       0.14 mA a cut, and the tightest cut of the bias, a single Via3 on
+       ``vcas_g``, 0.105 mA (design notes, electromigration tables).
+   * - E3
+     - The worst lv MOS was the ``pd_lv_b`` inverter, lifted by 9.5 GHz ripple that
+       the bias line coupled into the bias block, not the clock gate.
+     - high
+     - R_b and its shunt MIM moved into the core, so the line between the blocks
+       carries DC only; lv wires kept away from RF nets; the clock gate's own
+       overshoot is repaired separately.
+     - ``soa`` prints the device and terminals of the worst lv MOS; row
+       ``soa_lv_mos``
+     - R_b moved, and the bias carries DC only with its lv trunks more than
+       30 um from ``ref`` and ``vcas``. In the whole CI run of ed96cd7 the worst
+       lv MOS is in the clock gate at every corner, 1.3585 V at ff_cold on its
+       latch node, no longer the ``pd_lv_b`` inverter (1.418 V before). The row
+       stays listed for the clock gate's own overshoot.
+   * - E4
+     - The strike bench strikes at one instant of the tone and understates the
+       worst disturbance about threefold; ``make strike-compare`` no longer
+       applies to the redrawn core.
+     - medium
+     - Four strikes a quarter period apart in one run, the worst judged; the
+       forward-mode patch refitted and run extracted.
+     - Rows ``strike_recovery`` and ``strike_recovery_fast``; ``make
+       strike-compare`` at tt and ss_hot
+     - Open, next in line after the model and logic. Listed in
+       ``signoff/pending`` (``strike_worst_instant``).
+   * - E5
+     - The IIP3 bench reads one level above the slope-3 region (-1.5 dBm against
+       about -10 dBm in the small-signal region).
+     - medium
+     - Two coherent tones at two levels inside the slope-3 region with the slope
+       and floor printed, or IIP3 from the model.
+     - Row ``iip3`` (stretch)
+     - Open. Listed in ``signoff/pending`` (``iip3_slope``).
+   * - E6
+     - The self-test window does not follow the gain: the flag flips near 5.7 dB
+       of gain at ff_cold and above 8.5 dB at ss_hot.
+     - high
+     - A gain threshold read from the output level against the tester's tone,
+       with an auto-zeroed detector and a reference that follows the diode's law.
+     - Project rows for a part at 8.5 dB and the healthy part at every corner and
+       seed; a make target that finds the threshold at each corner
+     - Open. Listed in ``signoff/pending`` (``selftest_gain_threshold``, and the
+       gain-loss rows).
+   * - E7
+     - At +2.5 dBm M_pd's drain at ``in`` swings to -0.65 V and forward-biases its
+       junction into the substrate beside Q1.
+     - low
+     - ``soa`` checks forward junction bias and the design holds it within 0.4 V,
+       or ``in`` is clamped.
+     - ``soa``
+     - Open. Listed in ``signoff/pending`` (``mos_forward_junction``).
+   * - E8
+     - S22 is -6.7 dB at ff_cold, and the ratings break above +2.5 dBm.
+     - low
+     - S22 at most -8 dB as a project row; the datasheet gives +2.5 dBm as the
+       absolute maximum input.
+     - ``sp`` prints S22 at every corner; the datasheet
+     - Open. ``sp`` prints S22 at every corner: -5.4 dB at ff_cold and -5.7 dB
+       at ff_hot in the whole CI run of ed96cd7. The project row and the
+       datasheet are not built yet (``s22_row`` in ``signoff/pending``).
+   * - E9
+     - The layout pictures had no labels and no scale, and the bias mirror's ratio
+       device sat outside its common-centroid row.
+     - low
+     - Labels and a scale bar drawn by ``layout/plot.py``; M_ref split into two
+       halves inside the centroid row.
+     - The pictures in ``doc/``
+     - Fixed. ``doc/lna_core_layout.png`` labels Q1, Q2, Q2b, D_in, the clamps,
+       R_E, R_b, every MIM and the ports, with a 20 um scale bar, and the bias
+       row is dummy, M_ref_1, M_a1, M_b1, M_b2, M_a2, M_ref_2, dummy.
+   * - F1
+     - An input detector matched to the output detector cannot set a gain
+       threshold: 0.8 mV of rectified shift at 85 C against 3.8 mV of diode-pair
+       sigma.
+     - high
+     - Judge the output level against the tester's tone, as in E6.
+     - As E6, with both margins from measured sigmas at -40 and 85 C
+     - Open with E6.
+   * - F2
+     - The test pin reads ``esense`` against the ``vss`` pin, so R_E's return is
+       part of k: 0.15 ohm moves it by 5%.
+     - high
+     - R_E below Le, its lower ends returned to the ``vss`` pin on a strap of their
+       own, under 0.1 ohm.
+     - ``atest`` tracking in ``make rc-study`` at tt (CI) and ss_hot; rows
+       ``atest_tracking`` and ``atest_tracking_mismatch``
+     - Drawn. R_E's lower ends return on a plate of their own centred on the
+       ``vss`` label, which the plane reaches only through a finger. With
+       resistance R_E's branch gains 57 mohm at tt, 18 of them Magic's head
+       contacts beyond what the kit's model takes out, and the tracking moves
+       by 1.92 points (whole CI run of ed96cd7), listed as above. The
+       ``atest_tracking`` rows are met with capacitance only (7.94% at ss_cold)
+       and the tracking reads 7.96% at ss_hot with resistance.
+   * - F3
+     - The coil Lc's loop carries the tank's circulating current, and 3 ohm of
+       wiring would take the tank Q from 12 to 7.3.
+     - high
+     - The loop at most 0.5 ohm: feed MIMs at the coil's port, the loop on top
+       metal.
+     - ``make rc-study``: S21 within 0.5 dB at tt in CI
+     - Met. The loop is about 0.28 ohm (design notes, core redrawn as an RF
+       layout), and with resistance S21 moves by -0.40 dB at tt in the whole CI
+       run of ed96cd7.
+   * - F4
+     - Signing off on capacitance only lets the next narrowed strap land green.
+     - high
+     - The project's own RC study runs in CI.
+     - ``.ci/run`` runs ``make rc-study`` at tt
+     - Done: ``make check`` runs it after ``signoff``, and a failed study fails
+       ``make check``.
+   * - F5
+     - A filter resistor after R_b would carry Q1's base current and move the
+       core current by about 23%.
+     - medium
+     - R_b itself is the filter's series element, with C_ref at its DC end, and
+       the time constant stays under 30 ns.
+     - ``power`` core current and ``startup`` at every corner; ``sp`` S21
+     - Done. R_b (1.98 kohm) and C_ref (1.35 pF) sit in the core, 2.7 ns. In the
+       whole CI run of ed96cd7 the core current is 4.924 mA at tt, start-up at
+       most 101.9 ns (ss_cold), S11 at most -12.83 dB (ff_cold) and NF at most
+       3.44 dB (ss_hot).

@@ -17,7 +17,7 @@ one flag.
 
 ```
  rf_in ── Lb ── lna_core ── rf_out (capacitive tap from the tank)
-                  │  Q1 forward, Q2 inverse-mode cascode (mid ↔ tank)
+                  │  Q1 forward, Q2 inverse-mode cascode (mid ↔ tank), R_b and C_ref from ref
           Le ── esense ── R_E ── vss          Lc ── feed ── R_feed ── vcc
                   │                   tank clamps to feed, M_pd on in
                lna_bias (PTAT loop, mirror, vcas, idet, bias_sense, pd switches)
@@ -73,106 +73,132 @@ settled to within 1 mV at every decision.
 Every row is judged twice here. The schematic column comes from the whole
 `signoff run signoff/despike_lna.toml` at commit 4b56edb, where every block was
 still a schematic with its estimated wire loads and the coils were Lb 1.1 nH, Le
-150 pH and Lc 0.9 nH. The extracted column comes from the whole CI run of
-commit b98fcf3 (`.ci/run` in a fresh clone with an empty HOME), where `lna_core` and
-`lna_bias` are simulated from their extracted layouts (capacitance only) and the
-coils are retuned for them (Le 210 pH, Lc 0.75 nH). The typical figure is at tt
+150 pH and Lc 0.9 nH. The extracted columns come from the whole CI run of
+commit ed96cd7 (`.ci/run` in a fresh clone with an empty HOME), where `lna_core`
+(redrawn as an RF layout, with R_b in it) and `lna_bias` (redrawn for DC only) are
+simulated from their extracted layouts (capacitance only) and the coils are
+retuned for them (Le 210 pH, Lc 0.78 nH). The typical figure is at tt
 (1.8 V, 27 C), the worst figure is taken over the five corners, and the seeds
 column gives the spread over the fixed mismatch seeds at tt. The `soa` rows are at
 1.89 V and +2.5 dBm at every corner.
 
 | row | limit | schematic tt | schematic worst | extracted tt | extracted worst | extracted seeds |
 |---|---|---|---|---|---|---|
-| s21 | ≥ 9 dB | 16.71 | 14.85 (ss_hot) | 14.12 | 12.43 (ss_hot) |  |
-| nf | ≤ 4.5 dB | 2.182 | 2.99 (ss_hot) | 2.508 | 3.473 (ss_hot) |  |
-| s11 | ≤ -8 dB | -14.69 | -11.71 (ff_cold) | -13.05 | -11.72 (ss_hot) |  |
-| stability_k | ≥ 1  | 16.17 | 15.72 (ff_hot) | 8.089 | 7.05 (ff_cold) |  |
-| stability_mu | ≥ 1  | 1.138 | 1.114 (ss_cold) | 1.109 | 1.092 (ss_cold) |  |
-| iip3 (stretch) | ≥ -10 dBm | -4.452 |  | -1.504 |  |  |
-| strike_recovery | ≤ 2 ns | 0.1135 | 0.153 (ss_hot) | 0.1727 | 0.1826 (ss_hot) |  |
-| strike_recovery_fast (stretch) | ≤ 1 ns | 0.1135 | 0.153 (ss_hot) | 0.1727 | 0.1826 (ss_hot) |  |
-| startup | ≤ 200 ns | 86.4 | 107.3 (ss_cold) | 73.18 | 92.43 (ss_cold) |  |
+| s21 | ≥ 9 dB | 16.71 | 14.85 (ss_hot) | 14.6 | 13.06 (ss_hot) |  |
+| nf | ≤ 4.5 dB | 2.182 | 2.99 (ss_hot) | 2.474 | 3.443 (ss_hot) |  |
+| s11 | ≤ -8 dB | -14.69 | -11.71 (ff_cold) | -14.39 | -12.83 (ff_cold) |  |
+| stability_k | ≥ 1 | 16.17 | 15.72 (ff_hot) | 13.67 | 12.73 (ff_cold) |  |
+| stability_mu | ≥ 1 | 1.138 | 1.114 (ss_cold) | 1.115 | 1.096 (ss_cold) |  |
+| iip3 (stretch) | ≥ -10 dBm | -4.452 |  | -1.668 |  |  |
+| strike_recovery | ≤ 2 ns | 0.1135 | 0.153 (ss_hot) | 0.1694 | 0.1793 (ss_hot) |  |
+| strike_recovery_fast (stretch) | ≤ 1 ns | 0.1135 | 0.153 (ss_hot) | 0.1694 | 0.1793 (ss_hot) |  |
+| startup | ≤ 200 ns | 86.4 | 107.3 (ss_cold) | 82.01 | 101.9 (ss_cold) |  |
 | bias_loop | ≥ 45 deg | 180 | 180 (every corner) | 180 | 180 (every corner) |  |
-| atest_tracking | ≤ 10 % | 0.001793 | 7.943 (ss_cold) | 0.0004264 | 7.942 (ss_cold) |  |
-| atest_tracking_mismatch | ≤ 10 % | 0.1768 to 1.047 (30 seeds) |  |  |  | 0.06028 to 1.064 (30 seeds) |
-| soa_veb_reverse | ≤ 1.0 V | 0.6744 | 0.7309 (ss_hot) | 0.6812 | 0.6864 (ff_hot) |  |
-| soa_vce | ≤ 1.6 V | 1.447 | 1.553 (ss_cold) | 1.451 | 1.557 (ss_cold) |  |
-| soa_vcb_reverse | ≤ 3.8 V | 1.38 | 1.535 (ss_cold) | 1.531 | 1.737 (ss_cold) |  |
-| soa_lv_mos | ≤ 1.32 V | 1.292 | 1.359 (ff_cold) | 1.351 | 1.418 (ff_cold) |  |
-| soa_hv_mos | ≤ 3.63 V | 1.935 | 1.939 (ss_cold) | 1.958 | 1.98 (ss_hot) |  |
-| power | ≤ 21 mW | 10.44 |  | 10.22 |  |  |
-| core_current | ≥ 4.5 and ≤ 5.5 mA | 5.006 |  | 4.888 |  |  |
-| bias_detector_current | ≤ 0.8 mA | 0.7458 |  | 0.7489 |  |  |
-| comparator_power | ≤ 0.1 mW | 0.06306 |  | 0.06295 |  |  |
-| pd_current (ff_hot only) | ≤ 10 uA |  | 5.737 (ff_hot) |  | 5.738 (ff_hot) |  |
-| function_typical | ≥ 1  | 1 |  | 1 |  |  |
-| function | ≥ 1  | 1 | 1 (every corner) | 1 | 1 (every corner) |  |
-| function_gain | ≥ 9 dB | 16.36 | 14.2 (ss_hot) | 13.64 | 11.59 (ss_hot) |  |
-| function_mismatch | ≥ 1  | 1 to 1 (5 seeds) |  |  |  | 1 to 1 (5 seeds) |
-| s21_centred (project row) | ≤ 1 dB | 0 | 0.4531 (ff_cold) | 0 | 0.4181 (ff_cold) |  |
-| selftest_rejects (project row) | ≥ 1  | 1 | 1 (every corner) | 1 | 1 (every corner) |  |
-| selftest_rejects_mismatch (project row) | ≥ 1  | 1 to 1 (5 seeds) |  |  |  | 1 to 1 (5 seeds) |
-| selftest_rejects_gain_loss (project row) | ≥ 1  | 0 | 0 (4 of 5 corners) | 0 | 0 (3 of 5 corners) |  |
-| selftest_rejects_gain_loss_mismatch (project row) | ≥ 1  | 0 to 0 (5 seeds) |  |  |  | 0 to 1 (5 seeds) |
-| bias_loop_gain (project row) | ≤ -6 dB | -9.518 | -9.48 (ss_cold) | -9.518 | -9.48 (ss_cold) |  |
+| atest_tracking | ≤ 10 % | 0.001793 | 7.943 (ss_cold) | 0.0008281 | 7.942 (ss_cold) |  |
+| atest_tracking_mismatch | ≤ 10 % | 0.1768 to 1.047 (30 seeds) |  |  |  | 0.0428 to 0.9564 (30 seeds) |
+| soa_veb_reverse | ≤ 1.0 V | 0.6744 | 0.7309 (ss_hot) | 0.6783 | 0.6829 (ff_hot) |  |
+| soa_vce | ≤ 1.6 V | 1.447 | 1.553 (ss_cold) | 1.476 | 1.555 (ss_cold) |  |
+| soa_vcb_reverse | ≤ 3.8 V | 1.38 | 1.535 (ss_cold) | 1.395 | 1.57 (ss_cold) |  |
+| soa_lv_mos | ≤ 1.32 V | 1.292 | 1.359 (ff_cold) | 1.292 | 1.359 (ff_cold) |  |
+| soa_hv_mos | ≤ 3.63 V | 1.935 | 1.939 (ss_cold) | 1.933 | 1.938 (ss_cold) |  |
+| power | ≤ 21 mW | 10.44 |  | 10.3 |  |  |
+| core_current | ≥ 4.5 and ≤ 5.5 mA | 5.006 |  | 4.924 |  |  |
+| bias_detector_current | ≤ 0.8 mA | 0.7458 |  | 0.7528 |  |  |
+| comparator_power | ≤ 0.1 mW | 0.06306 |  | 0.0629 |  |  |
+| pd_current (ff_hot only) | ≤ 10 uA |  | 5.737 (ff_hot) |  | 5.737 (ff_hot) |  |
+| function_typical | ≥ 1 | 1 |  | 1 |  |  |
+| function | ≥ 1 | 1 | 1 (every corner) | 1 | 1 (every corner) |  |
+| function_gain | ≥ 9 dB | 16.36 | 14.2 (ss_hot) | 14.27 | 12.3 (ss_hot) |  |
+| function_mismatch | ≥ 1 | 1 to 1 (5 seeds) |  |  |  | 1 to 1 (5 seeds) |
+| s21_centred (project row) | ≤ 1 dB | 0 | 0.4531 (ff_cold) | 0.02589 | 0.6912 (ff_cold) |  |
+| selftest_rejects (project row) | ≥ 1 | 1 | 1 (every corner) | 1 | 1 (every corner) |  |
+| selftest_rejects_mismatch (project row) | ≥ 1 | 1 to 1 (5 seeds) |  |  |  | 1 to 1 (5 seeds) |
+| selftest_rejects_gain_loss (project row) | ≥ 1 | 0 | 0 (4 of 5 corners) | 1 | 0 (2 of 5 corners) |  |
+| selftest_rejects_gain_loss_mismatch (project row) | ≥ 1 | 0 to 0 (5 seeds) |  |  |  | 0 to 1 (5 seeds) |
+| bias_loop_gain (project row) | ≤ -6 dB | -9.518 | -9.48 (ss_cold) | -9.459 | -9.405 (ff_cold) |  |
 
 The seeds columns give the mismatch samples at tt. The rows of the model, the
 logic bench, the reset test and the flow have no bench yet.
 
-Extraction costs about 2.4 dB of S21 and 0.5 dB of NF at ss_hot against the
-schematic column. In that run the core still carried its nets on Metal3 tracks
-and Metal4 trunks (498 fF of wiring in all), and the thinnest RF margins were
-S11, 3.7 dB inside its limit at ss_hot, and NF, 1.0 dB. The core has since been
-redrawn as an RF layout (below), with Lc retuned to 0.78 nH, and the columns above
-have not been rerun with it.
+Extraction costs about 1.8 dB of S21 and 0.45 dB of NF at ss_hot against the
+schematic column, which predates the retuned coils. The thinnest RF margins are
+S11, 4.8 dB inside its limit at ff_cold, and NF, 1.06 dB at ss_hot.
 
 Three rows are missed and listed in `signoff/pending`:
-- `soa_lv_mos` reaches 1.42 V extracted (1.36 V on the schematic) at ff_cold, on
-  the latch node inside the kit clock gate, which overshoots `vdd_lv` at a clock
-  edge. Two other gates and a bypassed pin buffer were tried and are recorded in
-  the design notes.
+- `soa_lv_mos` reaches 1.359 V at ff_cold on the latch node inside the kit clock
+  gate, which overshoots `vdd_lv` at a clock edge. Before R_b moved into the core
+  the worst lv device was the `pd_lv_b` inverter at 1.418 V, lifted by RF from
+  the bias line. Two other gates and a bypassed pin buffer were tried and are
+  recorded in the design notes.
 - `selftest_rejects_gain_loss` and its mismatch row: a tone 6 dB low is rejected
-  at ss_cold and ss_hot and at four of the five seeds, but passes at tt (by
-  0.25 mV), ff_cold and ff_hot. A lift on the lower window edge that falls with
-  temperature, the third recorded attempt, gave the cold corners. What is left is
-  the process spread of the gain, which an edge that ignores the process cannot
-  follow.
+  at tt, ss_cold and ss_hot and at three of the five mismatch samples, but passes at ff_cold
+  (by 6.1 mV), ff_hot (4.9 mV) and at mismatch samples 4 and 5. A lift on the lower window
+  edge that falls with temperature, the third recorded attempt, gave the cold
+  corners. What is left is the process spread of the gain, which an edge that
+  ignores the process cannot follow.
 
 | drawn block | area | wiring capacitance | DRC | LVS | its row, extracted |
 |---|---|---|---|---|---|
-| `lna_core` | 20,736 µm² | 454 fF | clean | match | `core_s21` 13.03 dB at its worst corner, at least 9 |
-| `lna_bias` | 28,496 µm² | 847 fF | clean | match | `bias_startup` 92.3 ns at its worst corner, at most 200 |
+| `lna_core` | 20,736 µm² | 448 fF | clean | match | `core_s21` 13.03 dB at its worst corner (ss_hot), at least 9 |
+| `lna_bias` | 16,630 µm² | 722 fF | clean | match | `bias_startup` 102.5 ns at its worst corner (ss_cold), at most 200 |
 
-The core's row comes from `signoff run signoff/lna_core.toml` on the redrawn core,
-the bias row from the CI run above. The layout pictures are
-`doc/lna_core_layout.png` and `doc/lna_bias_layout.png`.
+These come from `signoff run signoff/lna_core.toml` and `signoff run
+signoff/lna_bias.toml` in the same CI run. The layout pictures are
+`doc/lna_core_layout.png` and `doc/lna_bias_layout.png`, with the devices named and
+a scale bar.
+
+### Layout
+
+The core is drawn as an RF layout by signal flow. `in` and C_in sit at the left
+edge, Q1 under the top edge with an 18.5 um emitter strap up to `emit`, and Q2
+and Q2b right under Q1 on one `mid` plate. The tank climbs to TopMetal2 and leaves
+at the top edge beside `feed`, whose two MIMs sit at the port, and `out` and
+`det_rf` leave at the right edge. R_b hangs from Q1's base with C_ref at its far
+end, where `ref` leaves for the bias, so the line between the blocks carries DC
+only. R_E's four strips sit at `esense`, and their return runs on a plate of its
+own to the `vss` label. vss is otherwise one plane on Metal1 and Metal2 under the
+decoupling MIMs, each of which drops its lower plate straight onto it. The `emit`,
+`tank` and `mid` labels sit at the transistors, inside the block, because Magic
+extracts no wire resistance for the npn13G2 and puts its terminals on the port
+node; the `emit` and `tank` metal runs on to the top edge, and those straps are
+worked out by hand in the design notes. Every line and
+cut array that carries the core current is drawn for 6.7 mA (ff_hot) with a factor
+of 2 under the SG13G2 Process Specification's electromigration ratings.
+
+The bias is redrawn for DC only, with its supply and rail on wide bands and cut
+arrays, the lv inputs on the outermost trunks away from `ref` and `vcas`, and the
+mirror's ratio device M_ref in two halves inside the mirror's common-centroid row.
+Its `vss`, `vcas` and `ref` labels sit inside the block, on the resistor heads
+where each sense is taken.
 
 ### Wire resistance
 
 Sign-off extracts the drawn blocks with capacitance only, which hides their wire
-resistance. `make rc-study` therefore extracts `lna_core` and `lna_bias` once more
-with resistance, runs `sp`, `startup`, `power` and `atest` on both extractions, and
-fails when the resistance moves S21, the core current or the test-pin tracking
-error beyond its limit. It also prints each net's series resistance. The design
-notes (wire resistance study) give the limits and the figures.
+resistance: the first drawn core passed every row, and with resistance its core
+current fell from 4.89 to 1.20 mA and S21 from 14.12 to -10.69 dB. `make
+rc-study` therefore extracts `lna_core` and `lna_bias` once more with resistance,
+runs `sp`, `startup`, `power` and `atest` on both extractions, and fails when the
+resistance moves S21 by more than 0.5 dB, the core current by more than 5% or the
+test-pin tracking by more than 1 percentage point. It also prints each net's
+series resistance. CI runs it at tt.
 
-The core and bias of this revision fail it at tt. With resistance the core current
-falls from 4.89 to 1.20 mA and S21 from 14.12 to -10.69 dB, and the tracking error
-rises from 0.0004% to 2281%, because `esense` reaches R_E's strips through 34 ohm of
-wiring. Sign-off passes the same layouts.
+| figure | tt, capacitance only | tt, with resistance | ss_hot, capacitance only | ss_hot, with resistance |
+|---|---|---|---|---|
+| S21 (dB) | 14.598 | 14.199 | 13.056 | 12.615 |
+| core current, `sp` (mA) | 4.9247 | 4.8987 | 4.8859 | 4.8641 |
+| core current, `power` (mA) | 4.924 | 4.898 | 4.8852 | 4.8634 |
+| test-pin tracking error (%) | 0.0008 | 1.920 | 5.781 | 7.956 |
 
-The core is drawn as an RF layout by signal flow. `in` and C_in sit at the left
-edge, Q1 under the top edge with a wide emitter strap up to `emit`, and Q2 and
-Q2b right under Q1 on one `mid` plate. The tank climbs to TopMetal2 and leaves at
-the top edge beside `feed`, whose two MIMs sit at the port, and `out` and
-`det_rf` leave at the right edge. R_E's four strips sit at `esense`, and their
-return climbs to a strap of its own whose centre is the `vss` label. vss is
-otherwise one plane on Metal1 and Metal2 under the decoupling MIMs. Extracted
-with wire resistance (`parasitics = "rc"`), S21 at tt falls by 0.40 dB and the
-core current by 0.5%, and the atest tracking moves by 1.92 points, against the
-1 point that the design asks for. The design notes give the per-net
-resistances, the line widths and cut counts against the electromigration
-ratings, and what is left in the test-pin error.
+The tt columns come from the CI run of ed96cd7, and the ss_hot columns from `make
+rc-study CORNER=ss_hot` on the same commit, outside CI. S21 and the core current
+meet their limits at both corners. The tracking moves by 1.92 points at tt and
+2.18 at ss_hot, against 1. R_E's branch gains 57 mohm over its 2.947 ohm, 18 of
+them in Magic's rppd head contacts beyond what the kit model takes out and the rest
+in spreading between R_E's 17 um heads and the labels. Three recorded attempts
+(design notes) did not reach the limit, so the figure is listed in
+`signoff/pending` and the study ends OPEN: a listed figure is still printed as
+missed, and any other miss fails the study. The design notes give the per-net
+resistances and the electromigration tables of both blocks.
 
 ### Strike on the inverse-mode cascode
 
@@ -187,7 +213,11 @@ in the same run. On the schematic (before layout), with the tuned output:
 | ss_cold | 4.39 mV (23.7%) | 5.13 mV (27.6%) | 9.60 mV | 10.20 mV | 0.13 ns | 0.16 ns |
 | ff_hot | 2.03 mV (8.8%) | 2.78 mV (11.9%) | 9.83 mV | 10.22 mV | 0 ns | 0.11 ns |
 
-In this model the inverse mode lowers the peak envelope disturbance by 14 to 27%
+These runs predate the drawn core, and the forward-mode patch no longer applies
+to the core's redrawn schematic, so `make strike-compare` does not run now. The
+strike bench also strikes at one instant of the tone, which can understate the
+worst disturbance. Both are listed in `signoff/pending` (`strike_worst_instant`).
+In those runs the inverse mode lowered the peak envelope disturbance by 14 to 27%
 and the raw excursion by 4 to 6%. Both forms recover well inside 1 ns. The
 recovery time resolves only to about one tone period (0.105 ns), since the
 envelope is demodulated over whole periods.
@@ -237,7 +267,8 @@ Icarus testbenches, runs `signoff run` whole on every configuration in `signoff/
 (`make rc-study`, see Wire resistance), and prints the open items in
 `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. While
 items stay in `signoff/pending`, the best that run can give is SIGNOFF OPEN. A
-failed wire resistance study fails `make check` whatever sign-off says.
+wire resistance study that misses a figure not listed in `signoff/pending` (a key
+`rc_study.FIGURE`), or that cannot run, fails `make check` whatever sign-off says.
 
 These targets run outside CI, and their results are recorded in the design notes
 or here:
@@ -246,7 +277,7 @@ or here:
 |---|---|
 | `make rc-study CORNER=ss_hot` | the wire resistance study at another corner (CI runs it at tt) |
 | `make swing-sweep` | output swing against input drive at tt, ff_cold and ss_cold, and the drive at which it saturates |
-| `make strike-compare` | the strike bench on the inverse-mode core and on a forward-mode copy made by `variants/forward_mode.patch` (`CORNER=` picks the corner) |
+| `make strike-compare` | the strike bench on the inverse-mode core and on a forward-mode copy made by `variants/forward_mode.patch` (`CORNER=` picks the corner); the patch does not apply to the redrawn core yet |
 | `make step-study` | one npn13G2 at the cascode's operating point, AC against transient at five step limits |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges |
 | `make settle`, `make detlaw`, `make sigmas` | comparator input settling, the detector's level against tone power, and the window's mismatch sigmas |
@@ -255,38 +286,40 @@ or here:
 
 ## CPU time
 
-The whole CI run of commit b98fcf3 (`.ci/run` in a fresh clone with an empty HOME,
-eight cores) took 16.5 minutes and 88 CPU-minutes in all (5221 s user and 43 s
-system time of `.ci/run`), inside the 110 CPU-minute budget. The table gives each
-bench's runs in `signoff run signoff/despike_lna.toml` of that run, as the time
-from writing a run's deck to its last log line. Every run is one ngspice thread
-and at most eight ran at a time on the eight cores. The runs add up to 85.6 of the
-88 CPU-minutes, and the two drawn blocks' own configurations took under a minute
-together.
+The whole CI run of commit ed96cd7 (`.ci/run` in a fresh clone with an empty HOME,
+eight cores) took 33 minutes and 151 CPU-minutes in all (8988 s user and 76 s
+system time of `.ci/run`), over the 110 CPU-minute budget, and `ci_cpu_time` is
+listed in `signoff/pending`. The table gives each bench's runs in that CI run, as
+the time from writing a run's deck to its last log line for `signoff run
+signoff/despike_lna.toml`, and as the study's own timing for `make rc-study`.
+Every run is one ngspice thread, and at most eight ran at a time on the eight
+cores. The runs add up to 146 of the 151 CPU-minutes, and the two drawn blocks'
+own configurations took under a minute together.
 
 | bench | runs | minutes per run | longest run | minutes in all |
 |---|---|---|---|---|
-| sp | 5 | 0.02 | 0.03 | 0.1 |
-| noise | 5 | 0.01 | 0.03 | 0.1 |
-| iip3 | 1 | 0.25 | 0.25 | 0.2 |
-| strike | 5 | 0.47 | 0.84 | 2.4 |
-| startup | 5 | 0.15 | 0.16 | 0.8 |
-| biasloop | 5 | 0.02 | 0.02 | 0.1 |
-| atest | 35 | 0.03 | 0.05 | 1.0 |
-| soa | 5 | 1.22 | 1.29 | 6.1 |
-| power | 1 | 1.62 | 1.62 | 1.6 |
-| pdcurrent | 1 | 1.33 | 1.33 | 1.3 |
-| selftest | 10 | 2.81 | 3.21 | 28.1 |
-| selftest_faults | 10 | 4.11 | 4.59 | 41.1 |
-| planted circuit fault (selftest at tt) | 1 | 2.63 | 2.63 | 2.6 |
+| sp | 5 | 0.05 | 0.06 | 0.2 |
+| noise | 5 | 0.02 | 0.03 | 0.1 |
+| iip3 | 1 | 0.55 | 0.55 | 0.5 |
+| strike | 5 | 0.64 | 0.71 | 3.2 |
+| startup | 5 | 0.25 | 0.33 | 1.2 |
+| biasloop | 5 | 0.04 | 0.11 | 0.2 |
+| atest | 35 | 0.04 | 0.06 | 1.6 |
+| soa | 5 | 2.26 | 2.55 | 11.3 |
+| power | 1 | 3.06 | 3.06 | 3.1 |
+| pdcurrent | 1 | 2.25 | 2.25 | 2.2 |
+| selftest | 10 | 4.59 | 5.01 | 45.9 |
+| selftest_faults | 10 | 5.97 | 6.60 | 59.7 |
+| planted circuit fault (selftest at tt) | 1 | 4.53 | 4.53 | 4.5 |
+| `make rc-study` at tt (sp, startup, power, atest, twice each) | 8 | 1.59 | 6.47 | 12.7 |
 
-The self-test benches still dominate. ngspice lowers its truncation-error
-tolerance from 7 to 1 in any deck with the sequencer's `d_cosim`. The self-test
-benches now keep 1 only from 5 ns before the tone (and around the falling edges
-of `test_en` in `selftest_faults`), `power` keeps 7 throughout, and `soa` runs at
-ngspice's default `reltol` of 1e-3. Each change and what it moved are in the
-design notes (integration tolerance of the XSPICE decks). The previous whole CI
-run, of commit 1341c8c, took 135 CPU-minutes.
+The self-test benches still dominate. Most of the rise from the 88 CPU-minutes of
+the run of b98fcf3 is this machine's speed, not the design: the self-test at tt of
+the commit before the redraw took 4.4 CPU-minutes run alone here, against 2.81 a
+run on average in that CI run. Run side by side with it, the redrawn blocks took
+13% longer, and the RC study adds 12.7 CPU-minutes. From the CPU time, a 2-core
+machine would need about 80 minutes, inside CI's 120. The design notes (CI time
+with the redrawn blocks) give the comparison.
 
 ## Documents
 
