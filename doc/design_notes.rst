@@ -1511,7 +1511,8 @@ With these figures the coil Lc's loop is 0.11 and 0.13 ohm in parallel on the
 feed side, 0.157 ohm to the emitters of Q2 and Q2b or about 0.15 ohm to C_out
 on the tank side, and 0.06 ohm through the plane, about 0.28 ohm in all.
 Q1's emitter path with R_E's wiring and return comes to about 0.34 ohm, of
-which the cuts inside and on Q1's emitter bar take 0.18 ohm.
+which the cuts inside and on Q1's emitter bar take 0.18 ohm. That is over the 0.3 ohm drawn for, and is
+listed in ``signoff/pending``.
 
 Every net that carries the core current was sized for 6.70 mA, the core
 current of ``sp`` at ff_hot, with a factor of 2 under the ratings of the
@@ -1843,9 +1844,11 @@ contact). ``pd_lv``, ``pd_gate`` and ``ref`` are DC lines into 1.84 kohm and
 1.98 kohm resistors. One net misses the 1 ohm that the output network was drawn
 to: ``osh``, from C_osh's lower plate to R_osh, has 3.7 ohm in series with
 R_osh's 4 ohm. R_osh only damps the output above 20 GHz, and with resistance
-mu_min rises (1.115 to 1.197 at tt), so it was left as drawn. The bias's table
-is printed by the same study. Its largest series resistances are on DC lines into
-MOS gates and rhigh strips (up to 123 ohm), its supplies reach all their
+mu_min rises (1.115 to 1.197 at tt). It is left as drawn for now and listed in
+``signoff/pending``. The bias's table
+is printed by the same study. Its largest entry is 606 ohm from the ``vss`` label
+to the body tap of one NMOS, which carries no current. The others are DC lines
+into MOS gates and rhigh strips (up to 123 ohm). Its supplies reach all their
 terminals joined through 1.1 ohm (vss) and 1.6 ohm (vcc), and ``ref`` through
 2.3 ohm.
 
