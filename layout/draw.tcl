@@ -84,14 +84,25 @@ proc spot {name} {
     return [list [lindex $where 0] [lindex $where 1]]
 }
 
-proc place {cell name x y} {
+# an instance with its Magic corner at x,y, optionally mirrored (getcell's
+# orientation, such as v); returns its bounds
+proc place {cell name x y {turn ""}} {
     box values [snap $x] [snap $y] [snap $x] [snap $y]
-    getcell $cell
+    if {$turn eq ""} {
+        getcell $cell
+    } else {
+        getcell $cell $turn
+    }
     identify $name
     select cell $name
     set bounds [box values]
     select clear
     return $bounds
+}
+
+# a name for the layout picture, printed to the log
+proc mark {name x y} {
+    puts "MARK $name [snap $x] [snap $y]"
 }
 
 # Devices

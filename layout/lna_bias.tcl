@@ -604,9 +604,8 @@ proc mark_group {name cells} {
         lappend xs $x1 $x2
         lappend ys $y1 $y2
     }
-    set x [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-    set y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
-    puts "MARK $name [snap $x] [snap $y]"
+    mark $name [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}] \
+        [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
 }
 mark_group Q_a,Q_b {Q_a Q_b1 Q_b2 Q_b3 Q_b4 Q_b5 Q_b6 Q_b7 Q_b8}
 mark_group Q_ref {Q_ref}

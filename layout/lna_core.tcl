@@ -42,9 +42,9 @@ proc bar {part ex ey side} {
 
 proc hbt {name ex ey side} {
     if {$side > 0} {
-        put npn13G2_nx10 $name [expr {$ex - 3.28}] [expr {$ey - 3.26}]
+        place npn13G2_nx10 $name [expr {$ex - 3.28}] [expr {$ey - 3.26}]
     } else {
-        put npn13G2_nx10 $name [expr {$ex - 3.28}] [expr {$ey - 3.71}] v
+        place npn13G2_nx10 $name [expr {$ex - 3.28}] [expr {$ey - 3.71}] v
     }
 }
 
@@ -54,7 +54,7 @@ proc strip {key name xc yc w l} {
     global cell
     set half [expr {$l / 2.0}]
     set edge [expr {$key eq "r_osh" ? 0.35 : 0.43}]
-    put $cell($key) $name [expr {$xc - $w / 2.0}] [expr {$yc - $half - $edge}]
+    place $cell($key) $name [expr {$xc - $w / 2.0}] [expr {$yc - $half - $edge}]
     set heads {}
     foreach sign {1 -1} {
         set near [expr {$yc + $sign * ($half + 0.095)}]
@@ -68,7 +68,7 @@ proc strip {key name xc yc w l} {
 # a MIM placed by its lower left corner; returns {x1 y1 x2 y2} of its MIM layer
 proc mim {key name x y {turn ""}} {
     global cell
-    lassign [put $cell($key) $name $x $y $turn] x1 y1 x2 y2
+    lassign [place $cell($key) $name $x $y $turn] x1 y1 x2 y2
     return [list [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] [expr {$x2 - 0.6}] [expr {$y2 - 0.6}]]
 }
 
@@ -188,7 +188,7 @@ rect metal6 44.5 79.0 [expr {$x1 + 1.1}] [expr {$y2 + 0.6}]
 # D_in beside the bias stack
 set ex 54.78
 set ey 86.21
-put npn13G2 D_in [expr {$ex - 3.28}] [expr {$ey - 3.71}] v
+place npn13G2 D_in [expr {$ex - 3.28}] [expr {$ey - 3.71}] v
 mark D_in $ex [expr {$ey + 4.5}]
 rect metal1 [expr {$ex - 0.925}] [expr {$ey - 2.21}] [expr {$ex + 0.925}] [expr {$ey - 1.01}]
 rect via1 [expr {$ex - 0.86}] [expr {$ey - 2.14}] [expr {$ex + 0.86}] [expr {$ey - 1.08}]
@@ -217,7 +217,7 @@ port_label ref metal6 0.5 34.0
 # M_pd at the top left
 set x_pd 1.96
 set y_pd 95.46
-put $cell(m_pd) M_pd $x_pd $y_pd
+place $cell(m_pd) M_pd $x_pd $y_pd
 mark M_pd [expr {$x_pd + 4.66}] [expr {$y_pd + 5.59}]
 for {set k 0} {$k <= 10} {incr k} {
     set x [expr {$x_pd + 0.51 + $k * 0.83}]

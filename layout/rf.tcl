@@ -1,4 +1,4 @@
-# Metal stacks, cut arrays, substrate ties and picture marks for the RF core
+# Metal stacks, cut arrays and substrate ties for the RF core
 
 # Cut areas sit inside their metals by the enclosure rules. Magic fills an
 # area with cuts itself: Via1 to Via4 at 0.22 um spacing while the area is
@@ -36,25 +36,4 @@ proc tie {x1 y1 x2 y2} {
     rect ptap $x1 $y1 $x2 $y2
     rect ptapc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
     rect metal1 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
-}
-
-# a name for the layout picture, printed to the log
-proc mark {name x y} {
-    puts "MARK $name [snap $x] [snap $y]"
-}
-
-# an instance with its Magic corner at x,y, optionally mirrored top to bottom;
-# returns its bounds
-proc put {cell name x y {flip ""}} {
-    box values [snap $x] [snap $y] [snap $x] [snap $y]
-    if {$flip eq ""} {
-        getcell $cell
-    } else {
-        getcell $cell $flip
-    }
-    identify $name
-    select cell $name
-    set bounds [box values]
-    select clear
-    return $bounds
 }
