@@ -289,7 +289,8 @@ or here:
 The whole CI run of commit ed96cd7 (`.ci/run` in a fresh clone with an empty HOME,
 eight cores) took 33 minutes and 151 CPU-minutes in all (8988 s user and 76 s
 system time of `.ci/run`), over the 110 CPU-minute budget, and `ci_cpu_time` is
-listed in `signoff/pending`. The table gives each bench's runs in that CI run, as
+listed in `signoff/pending`. Two later whole CI runs of the same circuits, of
+34ef34e and 0825ad8, took 159 and 132 CPU-minutes. The table gives each bench's runs in that CI run, as
 the time from writing a run's deck to its last log line for `signoff run
 signoff/despike_lna.toml`, and as the study's own timing for `make rc-study`.
 Every run is one ngspice thread, and at most eight ran at a time on the eight
