@@ -47,7 +47,7 @@ Detector follower over its V_CE rating
 --------------------------------------
 
 The first detector had its two emitter followers' collectors on ``vcc``. In
-power-down their emitters fall to ground, so at 1.89 V each showed |V_CE| of
+power-down their emitters fall to ground, so at 1.89 V each showed \|V_CE\| of
 1.89 V against the 1.6 V rating (``soa`` at tt, power-down run). The collectors
 now sit on ``vcas``, which is about 0.1 V below ``vcc`` when awake and held near
 1.2 V in power-down, so ``lna_det`` has a ``vcas`` port.
@@ -126,7 +126,7 @@ listed as unmet.
 Cascode over its ratings at full swing
 --------------------------------------
 
-With the 0 dBm tone at 1.89 V, Q2 reached 3.3 V of |V_CE| and 2.6 V of reverse
+With the 0 dBm tone at 1.89 V, Q2 reached 3.3 V of \|V_CE\| and 2.6 V of reverse
 V_EB at tt (3.65 V and 3.0 V at ff_hot). The tank saw about 200 ohm (the coil's
 parallel loss, 600 ohm of damping and the 50 ohm load stepped up by a 0.13 pF
 series capacitor), so the saturated current swung it by about 2 V, and ``vcas``
@@ -139,7 +139,7 @@ the schematic. S21 fell from 16.7 to 11.9 dB at tt and 10.5 dB at ss_hot.
 
 Attempts on the way, each in the ``soa`` bench at tt, ff_cold and ff_hot:
 
-1. 50 ohm on the tank alone: |V_CE| 1.59 to 1.79 V, because Q1's voltage-fed base
+1. 50 ohm on the tank alone: \|V_CE\| 1.59 to 1.79 V, because Q1's voltage-fed base
    doubles the average core current under drive.
 2. A smaller Q2 (Nx 2 to 4) to limit the current: 1.54 to 1.73 V, with ``mid``
    falling to 0.14 V at the current peaks.
@@ -327,7 +327,7 @@ applied from t = 0:
 1. A base-collector diode (Nx 2, then Nx 10) from the tank to ``vcc``. At
    +5 dBm at tt and 1.8 V the tank still reached ``vcc`` + 1.0 V with Nx 10
    (the diode's collector resistance), so Q2 saw 1.37 V of reverse V_EB and
-   2.1 V of |V_CE|. In power-down at ff_cold the tone switched Q1 on through its
+   2.1 V of \|V_CE\|. In power-down at ff_cold the tone switched Q1 on through its
    own base, and the tank swung to 3.0 V (1.85 V of reverse V_EB on Q2), since
    nothing loads it. These runs used a short transient of ``lna_rf`` alone.
 
@@ -343,12 +343,12 @@ applied from t = 0:
 
    In the ``lna_rf`` transient at 1.89 V, measured from 1 ns, every core
    junction held at +5 and +7.5 dBm at all five corners. The largest figures
-   were Q1 |V_CE| 1.37 V (ff_hot), Q2 |V_CE| 1.46 V and Q2 reverse V_EB 0.78 V
+   were Q1 \|V_CE\| 1.37 V (ff_hot), Q2 \|V_CE\| 1.46 V and Q2 reverse V_EB 0.78 V
    (both ss_hot), all at +7.5 dBm.
 3. ``soa`` on the whole macro at +7.5 dBm showed two more faults. M_pd's
    gate-drain capacitance put the RF on ``pd_lv``, which reached 2.0 V on the
    kit buffer's PMOS. The gate now comes through R_pdg (2 kOhm) with C_pdg
-   (0.6 pF) to ``vss``. Q1's |V_CE| then reached 1.68 V at tt and 1.74 V at
+   (0.6 pF) to ``vss``. Q1's \|V_CE\| then reached 1.68 V at tt and 1.74 V at
    ff_cold in the first cycle of the tone, while Q1's emitter was kicked to
    -0.98 V as Q1 turned off a large current pulse (1.31 V after the first ns).
    A diode-connected npn13G2 from ``vss`` to the emitter (Nx 4, then Nx 10) left
@@ -357,7 +357,7 @@ applied from t = 0:
    ``vss`` changed nothing, since the base never fell below -0.05 V.
 
 With the Nx 4 emitter diode still in place, ``soa`` at +5 dBm gave 1.53 V (tt)
-and 1.61 V (ff_cold) of |V_CE| on Q1, in the first cycle. The ``soa`` bench
+and 1.61 V (ff_cold) of \|V_CE\| on Q1, in the first cycle. The ``soa`` bench
 therefore runs at +2.5 dBm, which is 5 dB above the saturated drive from the
 swing sweep below. This is the macro's absolute maximum input. ``soa`` at
 +2.5 dBm and 1.89 V, whole macro:
@@ -373,7 +373,7 @@ ss_hot    0.731      1.390      1.315       1.934      1.295
 ========= ========== ========== =========== ========== =====================
 
 The detector's followers (Q_rf and Q_ref, collectors on ``vcas``) set the worst
-|V_CE| at tt, ff_cold, ff_hot and ss_cold, as they did before this change, and
+\|V_CE\| at tt, ff_cold, ff_hot and ss_cold, as they did before this change, and
 Q2 sets it at ss_hot. Q2 sets the worst reverse V_EB: 0.67 V in power-down at
 every corner, from the DC levels of ``vcas`` and the tank, and 0.73 V awake at
 ss_hot. ``soa_lv_mos`` still reads 1.359 V at ff_cold and 1.350 V
@@ -457,14 +457,14 @@ mux and both comparators with one channel selected and no tone, starts the
 clock at 150 ns and compares each node with its clock-free value. Figures are
 the largest over both channels (schematic):
 
-=============================================  ==========  ==========  ==========
+==============================================  ==========  ==========  ==========
 figure                                          tt          ss_cold     ff_hot
-=============================================  ==========  ==========  ==========
+==============================================  ==========  ==========  ==========
 kick on ``sig``, ``lo``, ``hi`` (mV peak)       1.1 to 1.3  0.9 to 1.7  1.3 to 1.8
 deviation a quarter period after an edge (mV)   0.85        0.69        1.00
 error of ``sig - lo``, ``hi - sig`` at the      0.36        0.30        0.42
 decision (mV)
-=============================================  ==========  ==========  ==========
+==============================================  ==========  ==========  ==========
 
 The comparator before this change gave 86, 72 and 48 mV of kick, 63 mV a quarter
 period after an edge and 42 mV of error at the decision (detector channel, tt).
@@ -1034,7 +1034,7 @@ ff_hot  14.38, 0.44            14.57, 0.31            14.74, 0.21
 
 S21 and the gap are in dB. Lc is now 0.75 nH, which centres the peak at tt
 (9.5 GHz) and leaves a gap of at most 0.42 dB. With it, ``soa`` at 1.89 V reads
-1.557 V of |V_CE| at ss_cold, 43 mV inside the rating, and 1.553 V at ff_cold.
+1.557 V of \|V_CE\| at ss_cold, 43 mV inside the rating, and 1.553 V at ff_cold.
 ``selftest`` reads 12.25 dB and a detector margin of 10.0 mV at ss_cold, and
 11.59 dB and 6.92 mV at ss_hot, where the runs of the Vbe lift entry, with the
 trunk layout and 0.7 nH, gave 11.42 dB and 8.59 mV, and 10.80 dB and 5.87 mV.
@@ -1155,13 +1155,13 @@ shared the machine, so only their ratios count:
   410 ns, in place of 90 ns. That is twelve detector time constants at ss_cold.
   One ``selftest`` run costs about 22% less, and the figures hardly move:
 
-  ========================  ==============  ==============  ==============
+  =========================  ==============  ==============  ==============
   figure (``selftest``, tt)  90 ns lead      50 ns lead      30 ns lead
-  ========================  ==============  ==============  ==============
-  ``gain_db``               12.58688        12.58684        12.58695
-  ``det_margin_mv``         18.041          17.995          17.428
-  ``bias_margin_mv``        43.106          43.106          43.106
-  ========================  ==============  ==============  ==============
+  =========================  ==============  ==============  ==============
+  ``gain_db``                12.58688        12.58684        12.58695
+  ``det_margin_mv``          18.041          17.995          17.428
+  ``bias_margin_mv``         43.106          43.106          43.106
+  =========================  ==============  ==============  ==============
 
   With a 30 ns lead the first detector sample still read 0.6 mV low, so that
   lead was not taken. With the 50 ns lead the five mismatch seeds at tt passed,
@@ -1236,21 +1236,21 @@ from runs at tt through ``signoff sim`` with the drawn blocks extracted. The CPU
 times of ``selftest`` and ``power`` are of ngspice alone on copies of those run
 folders, and those of ``selftest_faults`` are of the ``signoff sim`` runs:
 
-==================  ====================  ===================  ===================
-bench               figure                trtol 1 throughout   by phase
-==================  ====================  ===================  ===================
-``selftest``        ``gain_db``           13.63529             13.63529
-\                   ``det_margin_mv``     22.865               22.865
-\                   ``bias_margin_mv``    42.516               42.505
-\                   CPU s                 176                  147
-``selftest_faults`` ``rejected``          1                    1
-\                   ``loss_margin_mv``    0.2452               0.2473
-\                   CPU s                 335                  227
-``power`` (7)       ``total_mw``          10.22019             10.22035
-\                   ``core_ma``           4.88757              4.88788
-\                   ``lv_mw``             0.063039             0.062953
-\                   CPU s                 165                  97
-==================  ====================  ===================  ===================
+===================  ====================  ===================  ===================
+bench                figure                trtol 1 throughout   by phase
+===================  ====================  ===================  ===================
+``selftest``         ``gain_db``           13.63529             13.63529
+\                    ``det_margin_mv``     22.865               22.865
+\                    ``bias_margin_mv``    42.516               42.505
+\                    CPU s                 176                  147
+``selftest_faults``  ``rejected``          1                    1
+\                    ``loss_margin_mv``    0.2452               0.2473
+\                    CPU s                 335                  227
+``power`` (7)        ``total_mw``          10.22019             10.22035
+\                    ``core_ma``           4.88757              4.88788
+\                    ``lv_mw``             0.063039             0.062953
+\                    CPU s                 165                  97
+===================  ====================  ===================  ===================
 
 A failure on the way: with 7 through the whole of its first two sequences,
 ``selftest_faults`` logged "Error: time reversal (5.45125e-07->5.45122799e-07)

@@ -70,7 +70,7 @@ is also listed in ``signoff/pending``.
      - ``soa`` power-down run at every corner at 1.89 V, rows ``soa_vce`` and
        ``soa_veb_reverse``
      - Met on the schematic at all five corners at 1.89 V. In power-down Q2's
-       reverse V_EB is 0.68 V and Q1's |V_CE| 1.28 V at tt.
+       reverse V_EB is 0.68 V and Q1's \|V_CE\| 1.28 V at tt.
    * - R6
      - With ``vcas`` a ratio of ``vcc``, a saturated 0 dBm swing takes Q2's
        collector-emitter voltage near 2.0 V and its reverse emitter-base voltage
@@ -82,7 +82,7 @@ is also listed in ``signoff/pending``.
        tank clamps and a 59 ohm feed (D5).
      - ``soa`` awake run with the 0 dBm tone, rows ``soa_vce`` and
        ``soa_veb_reverse``
-     - Met on the schematic at +2.5 dBm and 1.89 V: |V_CE| at most 1.553 V (the
+     - Met on the schematic at +2.5 dBm and 1.89 V: \|V_CE\| at most 1.553 V (the
        detector followers at ss_cold) and reverse V_EB at most 0.731 V (ss_hot).
    * - R7
      - The detector's shift at -30 dBm is about one sigma of diode mismatch, so a
@@ -228,14 +228,14 @@ from the schematic unless it says extracted, and names its run.
        extracted
      - Met on the schematic: S21 14.85 dB and self-test gain 14.20 dB at ss_hot. Extracted (whole CI run of 1341c8c): S21 12.43 dB and self-test gain 11.59 dB at ss_hot, so the margin after extraction is 3.4 and 2.6 dB.
    * - D5
-     - 0 dBm was not full swing, and at +5 dBm Q1 reached 2.23 V of |V_CE|.
+     - 0 dBm was not full swing, and at +5 dBm Q1 reached 2.23 V of \|V_CE\|.
      - high
      - Two clamp diodes hold the tank to about 1 V above a 59 ohm feed, an hv
        switch grounds Q1's input in power-down, and a diode limits Q1's base.
        ``make swing-sweep`` finds the drive beyond which the swing stops
        growing, and ``soa`` runs 5 dB above it.
      - ``soa`` at +2.5 dBm at every corner; ``make swing-sweep``
-     - Fixed on the schematic at +2.5 dBm, the absolute maximum input: |V_CE| at most 1.553 V, reverse V_EB at most 0.731 V. At +5 dBm Q1 reaches 1.61 V in the first tone cycle at ff_cold.
+     - Fixed on the schematic at +2.5 dBm, the absolute maximum input: \|V_CE\| at most 1.553 V, reverse V_EB at most 0.731 V. At +5 dBm Q1 reaches 1.61 V in the first tone cycle at ff_cold.
    * - D6
      - The inverse mode cut the strike disturbance by only 12% against a
        forward-mode copy, and the README claimed more.
