@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core lna_bias lna_det lna_cmp lna_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout picture schematic-pictures rtl synth logic venv test signoff check selftest clean rc-study strike-compare step-study crossings swing-sweep settle detlaw sigmas
+.PHONY: all netlists layout picture schematic-pictures rtl synth logic venv test signoff check selftest clean rc-study strike-compare step-study crossings swing-sweep settle detlaw sigmas curves touchstone datasheet-plots
 all: netlists rtl synth layout
 
 # xschem netlists of the leaf cells
@@ -103,9 +103,54 @@ logic: rtl
 selftest: all venv
 	signoff sim signoff/despike_lna.toml selftest --corner tt --samples 0
 
-# the inverse-mode strike against a forward-mode copy of the core, outside CI
+# the inverse-mode strike against a forward-mode copy of the core, outside CI;
+# CORNER= on the command line runs one corner alone
+STRIKE_CORNERS := $(if $(filter command line,$(origin CORNER)),$(CORNER),tt ss_hot)
 strike-compare: all venv
-	sh tools/strike_compare.sh
+	sh tools/strike_compare.sh $(STRIKE_CORNERS)
+
+# Curves of the extracted RF path for the datasheet, outside CI. Each run is
+# bench:corner; its wrdata output is kept as build/datasheet/BENCH.CORNER.txt.
+CURVE_RUNS := sp_curves:tt sp_curves:ss_hot noise_curves:tt noise_curves:ss_hot \
+	startup_curves:tt startup_curves:ss_cold
+# $(call curve_run,bench,corner)
+define curve_run
+	rm -f build/datasheet/$(1).$(2).txt; \
+	signoff sim study/datasheet.toml $(1) --corner $(2) --samples 0 > build/datasheet/$(1).$(2).log 2>&1 || \
+	  { tail -5 build/datasheet/$(1).$(2).log; exit 1; }; \
+	cp build/signoff/datasheet.sim.$(1)/spec/$(1)/$(2)/$(1).txt build/datasheet/$(1).$(2).txt || exit 1;
+endef
+curves: all venv
+	@mkdir -p build/datasheet
+	@for run in $(CURVE_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run#*:}; \
+	  $(call curve_run,$$bench,$$corner) \
+	  grep "^$$bench $$corner:" build/datasheet/$$bench.$$corner.log; \
+	done
+
+# the last commit that changed a circuit, named in every plot
+CIRCUITS := $(shell git log -1 --format=%h -- xschem spice layout 2>/dev/null)
+
+# plots of the datasheet from the curves and the strike comparison at tt
+DATASHEET_PLOTS := doc/datasheet_sparameters.png doc/datasheet_noise.png doc/datasheet_strike.png \
+	doc/datasheet_startup.png
+datasheet-plots: curves
+	$(MAKE) strike-compare CORNER=tt
+	$(VENV)/bin/python tools/datasheet_plots.py --curves build/datasheet --strike build/compare \
+	  --circuits $(CIRCUITS) --doc doc
+
+# Touchstone files of the extracted RF path at tt and at the worst corner for
+# gain (ss_hot), under build/touchstone
+TOUCHSTONE_CORNERS := tt ss_hot
+touchstone: all venv
+	@mkdir -p build/datasheet build/touchstone
+	@for corner in $(TOUCHSTONE_CORNERS); do \
+	  $(call curve_run,sp_curves,$$corner) \
+	  $(VENV)/bin/python tools/touchstone.py build/datasheet/sp_curves.$$corner.txt build/touchstone/lna_rf_$$corner.s2p \
+	    --comment "despike-lna RF path, rf_in to rf_out, 50 ohm ports" \
+	    --comment "lna_core and lna_bias extracted (capacitance only), corner $$corner, circuits of $(CIRCUITS)" \
+	    --comment "sp_curves bench through signoff sim study/datasheet.toml" || exit 1; \
+	done
 
 # one npn13G2 at the cascode's operating point, AC against transient steps, outside CI
 step-study: venv
