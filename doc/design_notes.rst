@@ -1891,3 +1891,52 @@ cause is the larger extracted bias (436 capacitors and 126 devices against 378
 and 107), which we have not simulated apart. ``ci_cpu_time`` is listed again.
 From the CPU time, a 2-core machine would need about 80 minutes, inside CI's
 120.
+
+Forward-mode copy of the redrawn core
+-------------------------------------
+
+``make strike-compare`` stopped when the core was redrawn. The old patch swapped
+two net labels on Q2's pins, and the redrawn schematic wires Q2 and Q2b by
+position, so the hunk no longer applied. It also left the layout alone, and
+with the core drawn the copy would have failed LVS against its own schematic.
+
+The patch now turns the devices round in both views:
+
+- In the schematic Q2 and Q2b lose their mirror, so the collector pin meets the
+  tank wire and the emitter pin the ``mid`` wire.
+- In the layout Q2 and Q2b are placed like Q1, collector down. Their emitter
+  bars reach the ``mid`` plate on Metal3 through Via2, their collector bars grow
+  1.43 um of Metal1 and Metal2 downwards and meet the tank plate through Via2,
+  and the ``vcas`` strip runs on Metal2 above the emitters, under the ``mid``
+  plate. The tank plate stops 0.63 um below the ``mid`` plate, because it is
+  wider than 10 um and needs 0.6 um of spacing.
+- The strike bench strikes the tank, where the collector-substrate junction of a
+  forward-mode cascode sits.
+
+The first drawing passed. ``signoff run signoff/lna_core.toml`` on the copy gave
+DRC clean, LVS matched and the same 20,736 um², and ``core_s21`` read 14.39 dB at
+tt and 13.14 dB at ss_hot (14.57 and 13.03 for the inverse-mode core in the CI
+run of 0825ad8). The compare script now reads every figure that the strike
+bench prints, so a bench with more strike instants needs no change there, and it
+keeps both runs' waveforms for the datasheet.
+
+``make strike-compare`` at 0825ad8's circuits, both cores extracted:
+
+======================================= ========== ========== ========== ==========
+figure                                  tt inverse tt forward ss_hot inv ss_hot fwd
+======================================= ========== ========== ========== ==========
+pre-strike amplitude (mV)               16.83      16.64      13.95      14.27
+peak envelope disturbance (mV)          4.244      4.714      5.414      6.026
+peak envelope disturbance (% of tone)   25.2       28.3       38.8       42.2
+struck-minus-unstruck excursion (mV)    8.693      9.318      8.419      9.128
+recovery (ns)                           0.169      0.212      0.179      0.219
+======================================= ========== ========== ========== ==========
+
+Inverse against forward, the peak disturbance is 90.0% at tt and 89.8% at
+ss_hot, the excursion 93.3% and 92.2%, and the recovery 79.8% and 82.0%. On the
+schematic, before the layout and with the tuned output, the peak disturbance was
+80% of the forward figure at tt (3.03 against 3.79 mV). The extracted cores
+show half that benefit. We have not separated how much of the change comes from
+the layout's capacitance at ``mid`` and the tank and how much from the retuned
+coils. The bench still strikes at one instant of the tone, so these figures can
+move once the four-instant bench is in.

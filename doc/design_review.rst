@@ -340,8 +340,11 @@ from the schematic unless it says extracted, and names its run.
        forward-mode patch refitted and run extracted.
      - Rows ``strike_recovery`` and ``strike_recovery_fast``; ``make
        strike-compare`` at tt and ss_hot
-     - Open, next in line after the model and logic. Listed in
-       ``signoff/pending`` (``strike_worst_instant``).
+     - The forward-mode patch is refitted to the redrawn core and run extracted:
+       ``make strike-compare`` gives the inverse-mode peak disturbance at 90.0%
+       of the forward-mode copy's at tt and 89.8% at ss_hot (design notes,
+       Forward-mode copy of the redrawn core). The four strike instants are
+       open, listed in ``signoff/pending`` (``strike_worst_instant``).
    * - E5
      - The IIP3 bench reads one level above the slope-3 region (-1.5 dBm against
        about -10 dBm in the small-signal region).

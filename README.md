@@ -324,6 +324,7 @@ with the redrawn blocks) give the comparison.
 
 ## Documents
 
+- `doc/datasheet.rst`: functions, pins, operating conditions, every row's figures and the plots.
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the runs
   that cover them.
 - `doc/design_notes.rst`: the failures met while building the design, with their
