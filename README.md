@@ -205,22 +205,24 @@ resistances and the electromigration tables of both blocks.
 `make strike-compare` strikes the inverse-mode core at `mid` and a forward-mode
 copy of it at the tank, where its collector-substrate junction then sits, with
 the same 50 fC strike and -40 dBm tone. Each is measured against an unstruck twin
-in the same run. On the schematic (before layout), with the tuned output:
+in the same run. The forward-mode copy is the drawn core with Q2 and Q2b turned
+round in the schematic and the layout (`variants/forward_mode.patch`), and both
+run extracted. At the circuits of 0825ad8:
 
-| corner | peak envelope disturbance, inverse | forward | struck-minus-unstruck excursion, inverse | forward | recovery, inverse | forward |
+| figure | tt inverse | tt forward | inverse / forward | ss_hot inverse | ss_hot forward | inverse / forward |
 |---|---|---|---|---|---|---|
-| tt | 3.03 mV (14.1%) | 3.79 mV (17.8%) | 9.71 mV | 10.23 mV | 0.11 ns | 0.12 ns |
-| ss_cold | 4.39 mV (23.7%) | 5.13 mV (27.6%) | 9.60 mV | 10.20 mV | 0.13 ns | 0.16 ns |
-| ff_hot | 2.03 mV (8.8%) | 2.78 mV (11.9%) | 9.83 mV | 10.22 mV | 0 ns | 0.11 ns |
+| peak envelope disturbance | 4.244 mV | 4.714 mV | 90.0% | 5.414 mV | 6.026 mV | 89.8% |
+| peak disturbance, share of the tone | 25.2% | 28.3% | 89.0% | 38.8% | 42.2% | 91.9% |
+| struck-minus-unstruck excursion | 8.693 mV | 9.318 mV | 93.3% | 8.419 mV | 9.128 mV | 92.2% |
+| recovery | 0.169 ns | 0.212 ns | 79.8% | 0.179 ns | 0.219 ns | 82.0% |
 
-These runs predate the drawn core, and the forward-mode patch no longer applies
-to the core's redrawn schematic, so `make strike-compare` does not run now. The
-strike bench also strikes at one instant of the tone, which can understate the
-worst disturbance. Both are listed in `signoff/pending` (`strike_worst_instant`).
-In those runs the inverse mode lowered the peak envelope disturbance by 14 to 27%
-and the raw excursion by 4 to 6%. Both forms recover well inside 1 ns. The
-recovery time resolves only to about one tone period (0.105 ns), since the
-envelope is demodulated over whole periods.
+The inverse mode lowers the peak disturbance by about 10% and the excursion by
+7 to 8% in the drawn core, about half of what the schematic showed before layout
+(14 to 27%). Both forms recover well inside 1 ns. The recovery time resolves only
+to about one tone period (0.105 ns), since the envelope is demodulated over whole
+periods. The strike bench still strikes at one instant of the tone, which can
+understate the worst disturbance, and that is listed in `signoff/pending`
+(`strike_worst_instant`).
 
 ### Full swing
 
@@ -277,7 +279,9 @@ or here:
 |---|---|
 | `make rc-study CORNER=ss_hot` | the wire resistance study at another corner (CI runs it at tt) |
 | `make swing-sweep` | output swing against input drive at tt, ff_cold and ss_cold, and the drive at which it saturates |
-| `make strike-compare` | the strike bench on the inverse-mode core and on a forward-mode copy made by `variants/forward_mode.patch` (`CORNER=` picks the corner); the patch does not apply to the redrawn core yet |
+| `make strike-compare` | the strike bench on the inverse-mode core and on its forward-mode copy made by `variants/forward_mode.patch`, at tt and ss_hot (`CORNER=` picks one corner) |
+| `make datasheet-plots`, `make curves` | the curve benches of `study/datasheet.toml` and the datasheet's plots in `doc/` |
+| `make touchstone` | Touchstone files of the extracted RF path at tt and ss_hot in `build/touchstone/` |
 | `make step-study` | one npn13G2 at the cascode's operating point, AC against transient at five step limits |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges |
 | `make settle`, `make detlaw`, `make sigmas` | comparator input settling, the detector's level against tone power, and the window's mismatch sigmas |
