@@ -116,6 +116,33 @@ def read_subcircuit(netlist, name):
     return ports, instances, capacitors
 
 
+def internal_nets(instances):
+    """The core's inner nets by what they connect, since extraction names them
+    after the schematic only when LVS matches."""
+    names = {}
+    for name, model, nets, parameters in instances:
+        if model == "npn13g2" and nets[0] == "mid" and nets[2] == "emit":
+            names.setdefault("bias", nets[1])
+        elif model == "sg13_hv_nmos" and "in" in nets:
+            names.setdefault("pd_gate", nets[1])
+        elif model == "rsil" and "vss" in nets[:2]:
+            names.setdefault("osh", next(net for net in nets[:2] if net != "vss"))
+    missing = [net for net in ("bias", "pd_gate", "osh") if net not in names]
+    if missing:
+        raise SimulationError(f"the core has no net {', '.join(missing)}")
+    return names
+
+
+def rename(instances, capacitors, names):
+    """Instances and capacitors with the inner nets under their schematic names."""
+    back = {actual: wanted for wanted, actual in names.items()}
+    instances = [(name, model, [back.get(net, net) for net in nets], parameters)
+                 for name, model, nets, parameters in instances]
+    capacitors = [(back.get(first, first), back.get(second, second), value)
+                  for first, second, value in capacitors]
+    return instances, capacitors
+
+
 def classify(instances):
     """Group the core's instances by the role the model gives them."""
     groups = {"devices": {}, "one_port_npn": {}, "passives": {}, "switch": [], "dc_only": [], "unknown": []}
@@ -400,11 +427,16 @@ def series_element(values, name, kind):
 def parameters(header, netlist, folder, corner="", temperature_c=None):
     """Run the block simulations and return the model's parameters at this corner."""
     folder = pathlib.Path(folder)
-    log = spice.run(spice.compose(ROOT / "benches" / "model_op.sp", header, netlist), folder, "model_op")
-    op = spice.read_values(log, OP_NAMES)
-
     _, instances, capacitors = read_subcircuit(netlist, "lna_core")
+    names = internal_nets(instances)
+    instances, capacitors = rename(instances, capacitors, names)
     groups = classify(instances)
+
+    deck = spice.compose(ROOT / "benches" / "model_op.sp", header, netlist)
+    for net in ("bias", "pd_gate"):
+        deck = deck.replace(f"xrf.xcore.{net})", f"xrf.xcore.{names[net]})")
+    op = spice.read_values(spice.run(deck, folder, "model_op"), OP_NAMES)
+
     detector_ports, _, _ = read_subcircuit(netlist, "lna_det")
     text, names = fixture_deck(header, netlist, op, groups, detector_ports)
     values = spice.read_values(spice.run(text, folder, "model_fixtures"), names)
