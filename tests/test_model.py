@@ -93,9 +93,9 @@ def test_hybrid_pi_fit_returns_its_elements():
     fitted = blocks.fit_hybrid_pi(measured(KNOWN_DEVICE), {"c": "c", "b": "b", "e": "e"})
     assert fitted["rb"] == pytest.approx(7.5, rel=1e-6)
     assert fitted["gm"] == pytest.approx(0.11, rel=1e-6)
-    assert fitted["c_mu"] == pytest.approx(18e-15, rel=1e-6)
-    assert fitted["c_pi"] == pytest.approx(27e-15 + 0.23e-12 * 0.11, rel=1e-6)
-    assert fitted["g_pi"] == pytest.approx(2e-4, rel=1e-6)
+    assert fitted["c_mu"] == pytest.approx(18e-15, rel=1e-6, abs=0)
+    assert fitted["c_pi"] == pytest.approx(27e-15 + 0.23e-12 * 0.11, rel=1e-6, abs=0)
+    assert fitted["g_pi"] == pytest.approx(2e-4, rel=1e-6, abs=0)
     assert fitted["c_sub_c"] == pytest.approx(0, abs=1e-20)
 
 
@@ -106,7 +106,7 @@ def test_hybrid_pi_fit_in_inverse_roles():
     assert fitted["gm"] == pytest.approx(0.11, rel=1e-6)
     assert fitted["rb"] == pytest.approx(7.5, rel=1e-6)
     swapped = blocks.fit_hybrid_pi(matrix, {"c": "c", "b": "b", "e": "e"})
-    assert swapped["c_mu"] != pytest.approx(18e-15, rel=0.1)
+    assert swapped["c_mu"] != pytest.approx(18e-15, rel=0.1, abs=0)
     assert swapped["g_o"] > 100 * KNOWN_DEVICE["g_o"]
 
 
@@ -174,7 +174,7 @@ def test_netlist_without_core_fails(tmp_path):
 
 
 def test_spice_numbers():
-    assert blocks.spice_number("5f") == pytest.approx(5e-15)
-    assert blocks.spice_number("2.4502e-16") == pytest.approx(2.4502e-16)
+    assert blocks.spice_number("5f") == pytest.approx(5e-15, abs=0)
+    assert blocks.spice_number("2.4502e-16") == pytest.approx(2.4502e-16, abs=0)
     assert blocks.spice_number("1meg") == pytest.approx(1e6)
     assert blocks.spice_number("x5") is None
