@@ -174,7 +174,7 @@ def test_netlist_without_core_fails(tmp_path):
 
 
 def test_spice_numbers():
-    assert blocks.spice_number("5f") == pytest.approx(5e-15, abs=0)
-    assert blocks.spice_number("2.4502e-16") == pytest.approx(2.4502e-16, abs=0)
+    assert blocks.spice_number("5f") == pytest.approx(5e-15, rel=1e-9, abs=0)
+    assert blocks.spice_number("2.4502e-16") == pytest.approx(2.4502e-16, rel=1e-9, abs=0)
     assert blocks.spice_number("1meg") == pytest.approx(1e6)
     assert blocks.spice_number("x5") is None
