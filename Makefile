@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core lna_bias lna_det lna_cmp lna_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout picture schematic-pictures rtl synth logic venv test signoff check selftest clean rc-study strike-compare step-study crossings swing-sweep settle detlaw sigmas
+.PHONY: all netlists layout picture schematic-pictures rtl synth logic venv test signoff check selftest clean rc-study strike-compare step-study crossings swing-sweep settle detlaw sigmas model-records
 all: netlists rtl synth layout
 
 # xschem netlists of the leaf cells
@@ -179,3 +179,8 @@ sigmas: netlists
 	  cat build/sigma/cmp_offset_$${temp}_*/run.log | awk -v t=$$temp \
 	    '$$1 == "offset_mv" { n++; s += $$3; q += $$3*$$3 } END { if (n != $(words $(CMP_SEEDS))) exit 1; m = s/n; printf "%s C offset_mv: mean %.3f sigma %.3f (%d seeds)\n", t, m, sqrt((q - n*m*m)/(n-1)), n }' || exit 1; \
 	done
+
+# S21 and NF from the model against core current and temperature, outside CI
+model-records: all venv
+	signoff sim signoff/despike_lna.toml model --corner tt --samples 0
+	$(VENV)/bin/python -m model.records

@@ -1891,3 +1891,129 @@ cause is the larger extracted bias (436 capacitors and 126 devices against 378
 and 107), which we have not simulated apart. ``ci_cpu_time`` is listed again.
 From the CPU time, a 2-core machine would need about 80 minutes, inside CI's
 120.
+
+Python model
+------------
+
+The model in ``model/`` builds the LNA as noisy two-ports in chain form and
+cascades them through scikit-rf: Lb, the power-down switch and C_in, the base
+node with R_b, Q1 with C_be and its degeneration (Le and R_E), the ``mid``
+node, Q2 and Q2b in common base, the tank with Lc's return through the feed
+MIMs, and the output network, between 50 ohm ports. Noise is carried as the
+chain-form correlation matrix of each stage, so NF comes out of the same
+cascade with the source at 290 K and the circuit at the corner temperature.
+Q1 and the cascode are hybrid-pi models. For the cascode the roles are
+swapped: the device's collector on ``mid`` plays the emitter, so its reverse
+current gain and the capacitance of its forward-biased base-collector junction
+appear as gm, g_pi and C_pi.
+
+The command bench ``model`` (``python -m model.bench``) takes every
+parameter from block simulations at the corner that sign-off hands it:
+
+=============================== ================================================================
+parameter                       how it is taken
+=============================== ================================================================
+bias of every device            ``op`` of ``lna_rf`` (``benches/model_op.sp``) on the extracted
+                                core and bias
+Q1, Q2 hybrid-pi                one npn13G2 at the in-circuit terminal voltages, its 3 x 3 Y
+                                measured by AC at 1 and 9.5 GHz; shunts to the substrate split
+                                off, rb chosen so that the input conductance agrees at both
+                                frequencies, the rest solved to give Y at 9.5 GHz exactly
+transit time and junction C_pi  the same fixture with the forward junction 10 mV lower;
+                                C_pi = C_je + tau_f gm across the two points
+coils                           each ``lna_coil`` line of ``lna_rf`` driven alone at 9.5 GHz
+kit passives                    each MIM, rppd and rsil of the core found by its nets in the
+                                netlist and measured alone at 9.5 GHz (C and series R, or R)
+clamps, limiter, switch         measured as one-ports at their bias
+detector input                  ``lna_det`` at its bias with ``vcas`` and ``idet`` held
+wiring                          the extracted capacitors, read from the netlist and summed per
+                                pair of nets
+=============================== ================================================================
+
+``vcas``, ``ref`` and ``pd_gate`` are RF ground in the model, because their
+MIMs hold them there. Extraction names the core's inner nets after the
+schematic only when LVS matches, so the bench finds ``bias``, ``pd_gate`` and
+``osh`` by what they connect. The bench then runs ``benches/sp.sp`` on the same
+netlist and prints the model's S21, NF, S11 and S22 at 9.5 GHz beside
+``s21_error_db`` and the transistor S21. One run takes about 3 CPU-seconds of
+ngspice (12 s with sign-off's extraction).
+
+Agreement at 9.5 GHz, ``signoff sim signoff/despike_lna.toml model --corner X
+--samples 0`` at commit b808348, core and bias extracted:
+
+========= ============ ============= ============= ========== ======== ===========
+corner    transistors  model S21 dB  s21_error_db  model NF   model    transistors
+          S21 dB                                   dB         S22 dB   S22 dB
+========= ============ ============= ============= ========== ======== ===========
+tt        14.598       14.589        0.009         2.26       -8.06    -9.95
+ss_cold   13.662       13.874        0.212         2.09       -14.93   -19.57
+ss_hot    13.056       13.301        0.245         3.14       -16.22   -21.84
+ff_cold   15.141       14.875        0.267         1.51       -4.55    -5.44
+ff_hot    14.895       14.644        0.251         2.30       -4.76    -5.70
+========= ============ ============= ============= ========== ======== ===========
+
+S21 agrees within 0.27 dB at every corner. The model's NF reads 0.2 to 0.3 dB
+below the ``noise`` bench (2.474 dB at tt, 3.443 dB at ss_hot in the CI run of
+ed96cd7), and its S22 is a few dB worse than the transistors'. Neither is a
+row of the model, and both are listed as open.
+
+The records below come from the model (``make model-records``, tt, 1.8 V).
+Against the core current, the device currents of the tt fit are scaled (gm,
+g_pi, g_o and the diffusion part of C_pi), nothing else moves:
+
+========== ======== ======== ========
+core mA    S21 dB   NF dB    S11 dB
+========== ======== ======== ========
+2.95       12.06    2.65     -11.20
+3.94       13.56    2.40     -13.43
+4.92       14.59    2.26     -14.78
+5.91       15.35    2.16     -15.01
+6.89       15.94    2.10     -14.46
+========== ======== ======== ========
+
+Against temperature, the blocks are simulated again at each temperature:
+
+========== ======== ======== ========
+temp C     core mA  S21 dB   NF dB
+========== ======== ======== ========
+-40        3.90     14.75    1.77
+27         4.92     14.59    2.26
+85         5.73     14.39    2.68
+========== ======== ======== ========
+
+The PTAT bias holds S21 within 0.4 dB from -40 to 85 C in the model. The full
+linearity curve, gain against tone level for the self-test, and strike
+recovery are not in the model yet.
+
+Model: tank return left out
+---------------------------
+
+The first cut held ``feed`` at RF ground and read 15.62 dB at tt against
+14.60 dB from the transistors, with its peak at 9.0 GHz against 9.6 GHz. The
+feed MIMs (2.7 pF) are 6.2 ohm at 9.5 GHz in series with Lc's 46.5 ohm, so they
+shorten the coil by about an eighth. They are now in the model with R_feed,
+and the error at tt fell to 0.009 dB.
+
+Model: fixture warnings at ff_hot
+---------------------------------
+
+At ff_hot the fixture deck printed "singular matrix" for the clamp and limiter
+fixtures, whose base and emitter are joined, before gmin stepping converged.
+The bench took that warning for a failure. It now fails on ngspice errors and
+on any value it needs that is missing, and leaves warnings that the solver
+clears. ngspice's ``ac lin 2`` also gave only the first point, so the fixtures
+sweep three points and read the two ends.
+
+Planted fault on the vcas decoupling
+------------------------------------
+
+The model takes ``vcas`` as RF ground, which holds only while C_vcas sits
+between ``vcas`` and the plane. The planted fault (``tests/faults/vcas_decoupling_on_vcas.patch``)
+straps C_vcas's lower plate to the ``vcas`` stack on metal5 and stops its two
+plane stacks at metal2, so both plates are on ``vcas``. A first version only
+stopped the plane stacks, which left the lower plate floating: the operating
+point then needed a transient start at tt and failed at ss_hot, a crash rather
+than a caught fault. With the patch applied to a copy and ``make layout`` run
+there, ``signoff sim ... model`` read ``s21_error_db`` 2.274 dB at tt (model
+14.589, transistors 12.315), 2.689 dB at ss_hot and 1.523 dB at ff_cold, so
+``model_s21`` fails.
