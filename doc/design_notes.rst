@@ -1935,8 +1935,8 @@ MIMs hold them there. Extraction names the core's inner nets after the
 schematic only when LVS matches, so the bench finds ``bias``, ``pd_gate`` and
 ``osh`` by what they connect. The bench then runs ``benches/sp.sp`` on the same
 netlist and prints the model's S21, NF, S11 and S22 at 9.5 GHz beside
-``s21_error_db`` and the transistor S21. One run takes about 3 CPU-seconds of
-ngspice (12 s with sign-off's extraction).
+``s21_error_db`` and the transistor S21. One run took 12 CPU-seconds at tt,
+sign-off's extraction included.
 
 Agreement at 9.5 GHz, ``signoff sim signoff/despike_lna.toml model --corner X
 --samples 0`` at commit b808348, core and bias extracted:
