@@ -2016,4 +2016,5 @@ point then needed a transient start at tt and failed at ss_hot, a crash rather
 than a caught fault. With the patch applied to a copy and ``make layout`` run
 there, ``signoff sim ... model`` read ``s21_error_db`` 2.274 dB at tt (model
 14.589, transistors 12.315), 2.689 dB at ss_hot and 1.523 dB at ff_cold, so
-``model_s21`` fails.
+``model_s21`` fails. ``signoff run signoff/despike_lna.toml --only faults``
+then caught it at all five corners (1.523 to 2.689 dB).
