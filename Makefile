@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := lna_core lna_bias lna_det lna_cmp lna_mux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists layout picture schematic-pictures rtl synth logic venv test signoff check selftest clean rc-study strike-compare step-study crossings swing-sweep settle detlaw sigmas
+.PHONY: all netlists layout picture schematic-pictures rtl synth logic flow venv test signoff check selftest clean rc-study strike-compare step-study crossings swing-sweep settle detlaw sigmas
 all: netlists rtl synth layout
 
 # xschem netlists of the leaf cells
@@ -98,6 +98,10 @@ build/synth/selftest_seq_gates.spice: $(RTL) tools/synth.tcl tools/netlist_spice
 
 logic: rtl
 	sh tests/logic/run.sh
+
+# the sequencer through OpenROAD into build/flow; FLOW_CORES caps its cores
+flow:
+	sh flow/run.sh
 
 # the self-test at typical alone, while working
 selftest: all venv

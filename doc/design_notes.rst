@@ -1891,3 +1891,107 @@ cause is the larger extracted bias (436 capacitors and 126 devices against 378
 and 107), which we have not simulated apart. ``ci_cpu_time`` is listed again.
 From the CPU time, a 2-core machine would need about 80 minutes, inside CI's
 120.
+
+Sequencer bench and reset test
+------------------------------
+
+``tests/logic/selftest_tb.sv`` runs ``selftest_seq`` behind a model of the kit
+clock gate and of the analog side, and prints ``failures``. The model gives the
+bias replica and the detector shift as levels at the comparator inputs, and the
+comparators decide on them at each rising edge of the gated clock and hold while
+it is low. A decision taken before the selected channel has settled reads out of
+window, so a sequencer that samples too early fails the healthy part. We take the
+settling as five time constants at the slowest corner: 40 ns for the mux and
+dividers (8 ns) and 80 ns for the detector filter (16 ns). The sequencer samples
+the bias channel 45 to 75 ns after selecting it and the detector 85 to 115 ns
+after.
+
+The detector shift follows the output power, so a 6 dB gain loss divides the
+healthy 60 mV by four, below the 30 mV edge. These are model levels chosen for
+the sequencer's checks, not circuit figures, which the ``selftest`` benches give.
+
+=====================================  ==========  ===============================================
+case                                   ``pass``    what is checked beyond ``pass``
+=====================================  ==========  ===============================================
+healthy                                1           bias channel after 24 cycles, done by cycle 48
+no tone                                0
+bias below and above the window        0
+6 dB gain loss                         0
+2 dB gain loss                         1
+one bad sample (first and last bias,   0
+first and last detector)
+one bad evaluation before the samples  1
+``test_en`` low at cycle 38, then      1           selects and ``pass`` low at once, counter reset
+a whole run
+clock stopped 30 cycles in the         1           state held while stopped
+detector settling
+clock stopped in the bias samples      0           a bad sample after the restart is still seen
+hold after the last sample             1           bias channel, ``pass`` and ``pd_core`` held for
+                                                   200 cycles while the comparators change
+``pd`` high during the test            1           core held awake, powered down after
+=====================================  ==========  ===============================================
+
+Every case also checks that ``pass`` stays low until the sequence is done, that
+both channels are never selected together, that ``pd_core`` follows ``pd`` and
+``test_en``, and that ``pass`` is right when the tester reads it 48 cycles after
+the first clock edge. A stopped clock adds no cycles to that count.
+
+``tests/logic/reset_tb.sv`` starts with every flop unknown, lowers ``test_en``,
+runs one whole sequence and stops the clock. At each of its 94 checks it adds
+every output that is x or z to ``reset_unknown_outputs``. Both testbenches take
+the clock, the clock gate and the sequencer from ``tests/logic/bench_setup.svh``.
+They form the ``logic`` bench, which gave 0 failures and 0 unknown outputs. The
+planted fault ``detector_sample_early`` (the detector sampled one step early) made
+``signoff run signoff/despike_lna.toml --only faults`` report 212 failures.
+
+Sequencer in the OpenROAD flow
+------------------------------
+
+``make flow`` takes ``selftest_seq`` from the RTL through the kit's stock
+OpenROAD flow into ``build/flow``. The flow repairs and times the slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate and the clock at
+100 MHz. After its final report it writes each corner's worst setup and hold
+slack, and ``tools/flow_figures.py`` takes the worst of the two, checks it against
+the flow's own metrics and fails on a missing or unreadable report. Power is
+taken from the routed database with its parasitics at the typical corner (1.2 V,
+25 C), with the data inputs toggling on 10% of the cycles.
+
+The run recorded here (``make flow`` with ``FLOW_CORES=2``, 1.3 CPU-minutes) gave:
+
+======================  =========  =========  ==========
+figure                  slow       fast       judged
+======================  =========  =========  ==========
+setup slack (ns)        2.139      2.586      2.139
+hold slack (ns)         0.299      0.064      0.064
+route violations                              0
+power at typical (mW)                         0.0949
+======================  =========  =========  ==========
+
+The worst setup path runs from ``sel_bias``'s flop to its output port in half a
+cycle, because the flops take the falling edge and the ports are timed against
+the rising one.
+
+Sequencer power against the lv budget
+-------------------------------------
+
+The goal ``lv_total_mw`` adds ``comparator_power`` (0.067 mW at tt) and
+``logic_power`` and must stay within 0.1 mW, which leaves the sequencer about
+0.033 mW. The flow gives 0.0949 mW. With the data inputs held still it still
+gives 0.0918 mW, so nearly all of it is the clock: 13 flops at about 5 uW each
+(``sg13g2_dfrbpq_1`` switches its clock pin twice a cycle) and 27 uW in the tree.
+The flow builds the tree with one clock inverter cloned ahead of each flop,
+because every flop takes the falling edge.
+
+Attempts, each a whole flow run:
+
+1. Clock tree of ``sg13g2_buf_1`` (``CTS_BUF_LIST``) in place of ``buf_2``:
+   0.0919 mW, with 2.069 ns of setup and 0.065 ns of hold slack.
+2. Rising-edge flops on one shared inverted clock in the RTL: 0.0943 mW. The
+   flow's clock tree clones the inverter ahead of each flop again, so only the
+   placement changed.
+
+Neither reaches the goal, and none was kept. The flops' clock has to be stopped or
+divided for most of the sequence, for example with a kit clock gate in the
+sequencer that clocks the sampling flops only in their own steps. That changes the
+RTL that the ``selftest`` benches run through d_cosim, so it is left open and the
+goal is listed in the pending file.

@@ -1,61 +1,48 @@
 `timescale 1ns / 1ps
 
-// Reset test for selftest_seq: no output may be x or z once test_en has been low
+// Reset test: counts every output that is x or z at each check once test_en has been low
 module reset_tb;
 
-  logic clk_pin = 1'b0;
-  logic test_en;
-  logic pd = 1'b0;
-  logic cmp_lo = 1'b1;
-  logic cmp_hi = 1'b1;
-  logic gate_enable;
-  wire  gclk;
-  wire  pd_core, sel_bias, sel_det, pass;
-  logic [3:0] unknown = '0;
+  `include "bench_setup.svh"
 
-  always #5 clk_pin = ~clk_pin;
+  int unknown_outputs = 0;
 
-  always_latch if (!clk_pin) gate_enable = test_en;
-  assign gclk = clk_pin & gate_enable;
-
-  selftest_seq dut (
-      .clk(gclk),
-      .test_en(test_en),
-      .pd(pd),
-      .cmp_lo(cmp_lo),
-      .cmp_hi(cmp_hi),
-      .pd_core(pd_core),
-      .sel_bias(sel_bias),
-      .sel_det(sel_det),
-      .pass(pass)
-  );
-
-  task automatic sample_outputs;
+  task automatic check_outputs(input string when);
     logic [3:0] now;
+    int count;
     now = {pd_core, sel_bias, sel_det, pass};
-    for (int i = 0; i < 4; i++)
-      if (now[i] === 1'bx || now[i] === 1'bz) unknown[i] = 1'b1;
+    count = 0;
+    foreach (now[i]) if (now[i] === 1'bx || now[i] === 1'bz) count++;
+    if (count > 0)
+      $display("%0d unknown at %0t ns (%s): pd_core sel_bias sel_det pass = %b", count, $time, when, now);
+    unknown_outputs += count;
   endtask
 
   initial begin
-    // Flops power up unknown and the clock gate input is unknown
+    // Flops power up unknown with the clock running
+    cmp_lo = 1'b1;
+    cmp_hi = 1'b1;
     #23 test_en = 1'b0;
-    #1 sample_outputs();
+    #1 check_outputs("test_en low");
+    repeat (5) @(negedge clk_pin) check_outputs("test_en low, clock running");
 
-    repeat (5) @(negedge clk_pin) sample_outputs();
-
+    // A whole sequence, then test_en low again
     #2 test_en = 1'b1;
     repeat (80) begin
       @(negedge clk_pin);
-      #1 sample_outputs();
+      #1 check_outputs("test running");
     end
-
     test_en = 1'b0;
-    #1 sample_outputs();
-    repeat (5) @(negedge clk_pin) sample_outputs();
+    #1 check_outputs("test_en low");
+    repeat (5) @(negedge clk_pin) check_outputs("test_en low, clock running");
 
-    if (unknown != 0) $display("unknown outputs (pd_core sel_bias sel_det pass): %b", unknown);
-    $display("reset_unknown_outputs = %0d", $countones(unknown));
+    // The same with the clock stopped
+    clk_run = 1'b0;
+    #(3 * PERIOD) check_outputs("clock stopped");
+    pd = 1'b1;
+    #1 check_outputs("clock stopped, pd high");
+
+    $display("reset_unknown_outputs = %0d", unknown_outputs);
     $finish(0);
   end
 

@@ -1,77 +1,89 @@
 `timescale 1ns / 1ps
 
-// Self-checking testbench for selftest_seq around a behavioural comparator model
+// Self-checking testbench of selftest_seq around a model of the bias replica, the
+// detector and the two window comparators
 module selftest_tb;
 
-  localparam real PERIOD = 10.0;
-  localparam int MAX_CYCLES = 64;
-  localparam int STARTUP_CYCLES = 24;
-  localparam int BIAS_SETTLE = 3;  // evaluations before the bias divider is inside its window
-  localparam int DET_SETTLE = 7;  // evaluations before the detector filter is inside its window
+  `include "bench_setup.svh"
 
-  logic clk_pin = 1'b0;
-  logic test_en;
-  logic pd = 1'b0;
-  logic cmp_lo = 1'b0;
-  logic cmp_hi = 1'b0;
-  logic gate_enable;
-  wire  gclk;
-  wire  pd_core, sel_bias, sel_det, pass;
+  localparam int MAX_CYCLES = 64;
+  localparam int READ_CYCLE = 48;
+  localparam int STARTUP_CYCLES = 24;
+
+  // Analog model
+  // Levels are in volts at the comparator inputs. The bias window is centred on the
+  // healthy replica. The detector shift follows the output power (square law), so a
+  // 6 dB gain loss divides it by four and falls below the lower edge.
+  localparam real BIAS_HEALTHY = 0.60;
+  localparam real BIAS_LO = 0.50;
+  localparam real BIAS_HI = 0.70;
+  localparam real DET_HEALTHY = 0.060;
+  localparam real DET_LO = 0.030;
+  localparam real DET_HI = 0.120;
+  localparam real GAIN_LOSS_DB = 6.0;
+
+  // A channel is trusted five time constants after it is selected, at the slowest
+  // corner: 8 ns for the mux and dividers, 16 ns for the detector filter.
+  localparam real BIAS_SETTLE_NS = 40.0;
+  localparam real DET_SETTLE_NS = 80.0;
+
+  real  bias_level;
+  real  det_level;
+  real  bias_selected_at;
+  real  det_selected_at;
+  int   bias_evaluation;
+  int   det_evaluation;
+  int   bias_glitch;
+  int   det_glitch;
 
   int   failures = 0;
   int   cycle = 0;
 
-  // Comparator model settings
-  logic bias_lo_ok, bias_hi_ok, det_lo_ok, det_hi_ok;
-  int   bias_glitch, det_glitch;
-  int   bias_count, det_count;
-
-  always #(PERIOD / 2) clk_pin = ~clk_pin;
   always @(posedge clk_pin) cycle++;
 
-  // Kit clock gate: enable latched while the clock is low
-  always_latch if (!clk_pin) gate_enable = test_en;
-  assign gclk = clk_pin & gate_enable;
+  always @(posedge sel_bias) begin
+    bias_selected_at = $realtime;
+    bias_evaluation = 0;
+  end
 
-  selftest_seq dut (
-      .clk(gclk),
-      .test_en(test_en),
-      .pd(pd),
-      .cmp_lo(cmp_lo),
-      .cmp_hi(cmp_hi),
-      .pd_core(pd_core),
-      .sel_bias(sel_bias),
-      .sel_det(sel_det),
-      .pass(pass)
-  );
+  always @(posedge sel_det) begin
+    det_selected_at = $realtime;
+    det_evaluation = 0;
+  end
 
   // Window comparators
-  // They resolve at the rising edge and hold while the clock is low. A channel
-  // reads out of window until it has settled, and a glitch number forces one
-  // evaluation of that channel out of window.
+  // They evaluate at the rising edge of the gated clock and their latches hold while
+  // it is low. A decision taken before the channel has settled reads out of window,
+  // and a glitch number forces one evaluation of a channel out of window.
   always @(posedge gclk) begin
+    real sig, lo, hi;
+    logic settled;
     if (sel_bias && !sel_det) begin
-      bias_count++;
-      det_count = 0;
-      cmp_lo <= #0.2 bias_lo_ok && bias_count > BIAS_SETTLE && bias_count != bias_glitch;
-      cmp_hi <= #0.2 bias_hi_ok;
+      bias_evaluation++;
+      sig = bias_level;
+      lo = BIAS_LO;
+      hi = BIAS_HI;
+      settled = $realtime - bias_selected_at >= BIAS_SETTLE_NS && bias_evaluation != bias_glitch;
     end else if (sel_det && !sel_bias) begin
-      det_count++;
-      bias_count = 0;
-      cmp_lo <= #0.2 det_lo_ok && det_count > DET_SETTLE && det_count != det_glitch;
-      cmp_hi <= #0.2 det_hi_ok;
+      det_evaluation++;
+      sig = det_level;
+      lo = DET_LO;
+      hi = DET_HI;
+      settled = $realtime - det_selected_at >= DET_SETTLE_NS && det_evaluation != det_glitch;
     end else begin
-      bias_count = 0;
-      det_count = 0;
-      cmp_lo <= #0.2 1'b0;
-      cmp_hi <= #0.2 1'b1;
+      sig = 0.0;
+      lo = DET_LO;
+      hi = DET_HI;
+      settled = 1'b1;
     end
+    cmp_lo <= #0.2 settled && sig > lo;
+    cmp_hi <= #0.2 hi > sig;
   end
 
   task automatic check(input logic condition, input string message);
     if (condition !== 1'b1) begin
       failures++;
-      $display("FAIL at %0t ns: %s", $time, message);
+      $display("FAIL at %0.1f ns: %s", $realtime, message);
     end
   endtask
 
@@ -86,16 +98,13 @@ module selftest_tb;
     check(pd_core === (pd && !test_en), "pd_core does not follow pd and test_en");
   end
 
-  task automatic set_model(input logic bias_lo, input logic bias_hi, input logic det_lo,
-                           input logic det_hi, input int bias_bad, input int det_bad);
-    bias_lo_ok = bias_lo;
-    bias_hi_ok = bias_hi;
-    det_lo_ok = det_lo;
-    det_hi_ok = det_hi;
+  // Part under test: bias replica, tone and gain loss, and forced glitches
+  task automatic set_part(input real bias, input logic tone, input real loss_db,
+                          input int bias_bad = 0, input int det_bad = 0);
+    bias_level = bias;
+    det_level = tone ? DET_HEALTHY * 10.0 ** (-loss_db / 10.0) : 0.0;
     bias_glitch = bias_bad;
     det_glitch = det_bad;
-    bias_count = 0;
-    det_count = 0;
   endtask
 
   task automatic check_idle(input string name);
@@ -103,43 +112,58 @@ module selftest_tb;
     check(pass === 1'b0, {name, ": pass is not low with test_en low"});
   endtask
 
-  // One sequence from test_en rising to the hold state, then test_en falls
-  task automatic run_case(input string name, input logic expect_pass);
-    int start, bias_cycle, done_cycle;
-    logic both_seen;
-
-    #(3 * PERIOD);
-    check_idle(name);
-    #(0.3 * PERIOD);
+  // test_en rises with the clock held low, then the clock starts
+  task automatic start_test(output int start);
+    clk_run = 1'b0;
+    #(2 * PERIOD);
     test_en = 1'b1;
-    start = cycle;
+    #(2 * PERIOD);
+    clk_run = 1'b1;
+    @(posedge clk_pin);
+    #0.1 start = cycle - 1;
+  endtask
+
+  // Runs from the start to the hold state, where the bias channel must stay selected
+  // Cycles count the tester's clock edges, so a stopped clock does not add to them.
+  task automatic finish_test(input string name, input int start, input logic expect_pass);
+    int bias_cycle, done_cycle;
     bias_cycle = -1;
     done_cycle = -1;
-
     while (cycle - start < MAX_CYCLES + 8) begin
       @(negedge clk_pin);
       #1;
       if (sel_bias && bias_cycle < 0) bias_cycle = cycle - start;
       if (dut.step == dut.DONE && done_cycle < 0) done_cycle = cycle - start;
       if (done_cycle < 0) check(pass === 1'b0, {name, ": pass before the sequence is done"});
+      if (cycle - start == READ_CYCLE)
+        check(pass === expect_pass, {name, ": wrong pass when the tester reads it"});
     end
-
     check(bias_cycle >= STARTUP_CYCLES, {name, ": bias channel selected before core start-up"});
     check(done_cycle > 0 && done_cycle <= MAX_CYCLES, {name, ": sequence not done within 64 cycles"});
     check(pass === expect_pass, {name, ": wrong pass"});
     check(sel_bias === 1'b1 && sel_det === 1'b0, {name, ": bias channel not held after the sequence"});
-    $display("%s: done after %0d cycles, pass = %b", name, done_cycle, pass);
+    $display("%s: done after %0d cycles, pass %b", name, done_cycle, pass);
+  endtask
 
-    #(20 * PERIOD);
-    check(pass === expect_pass && sel_bias === 1'b1, {name, ": result not held"});
-
+  task automatic end_test(input string name);
     test_en = 1'b0;
     #0.5;
     check_idle(name);
+    #(3 * PERIOD);
+  endtask
+
+  task automatic run_case(input string name, input logic expect_pass);
+    int start;
+    check_idle(name);
+    start_test(start);
+    finish_test(name, start, expect_pass);
+    end_test(name);
   endtask
 
   initial begin
-    set_model(1, 1, 1, 1, 0, 0);
+    int start;
+
+    set_part(BIAS_HEALTHY, 1, 0.0);
     #1 test_en = 1'b0;
     #(4 * PERIOD);
     check_idle("power-on");
@@ -147,40 +171,94 @@ module selftest_tb;
     #(2 * PERIOD);
     pd = 1'b0;
 
+    // Parts
     run_case("healthy", 1'b1);
 
-    set_model(1, 1, 1, 0, 0, 0);
+    set_part(BIAS_HEALTHY, 0, 0.0);
     run_case("no tone", 1'b0);
 
-    set_model(0, 1, 1, 1, 0, 0);
+    set_part(0.45, 1, 0.0);
     run_case("bias below window", 1'b0);
 
-    set_model(1, 0, 1, 1, 0, 0);
+    set_part(0.75, 1, 0.0);
     run_case("bias above window", 1'b0);
 
-    // The bias channel is sampled at its evaluations 5 to 8, the detector at 9 to 12
-    set_model(1, 1, 1, 1, 8, 0);
+    set_part(BIAS_HEALTHY, 1, GAIN_LOSS_DB);
+    run_case("gain loss step", 1'b0);
+
+    set_part(BIAS_HEALTHY, 1, 2.0);
+    run_case("gain 2 dB low", 1'b1);
+
+    // Single bad samples: the bias channel is sampled at its evaluations 5 to 8,
+    // the detector at 9 to 12
+    set_part(BIAS_HEALTHY, 1, 0.0, 5, 0);
+    run_case("bias first sample bad", 1'b0);
+
+    set_part(BIAS_HEALTHY, 1, 0.0, 8, 0);
     run_case("bias last sample bad", 1'b0);
 
-    set_model(1, 1, 1, 1, 0, 9);
+    set_part(BIAS_HEALTHY, 1, 0.0, 0, 9);
     run_case("detector first sample bad", 1'b0);
 
-    set_model(1, 1, 1, 1, 4, 8);
-    run_case("glitches while settling", 1'b1);
+    set_part(BIAS_HEALTHY, 1, 0.0, 0, 12);
+    run_case("detector last sample bad", 1'b0);
 
-    // test_en dropped in the bias phase, then a full healthy run
-    set_model(1, 1, 1, 1, 0, 0);
-    #(3 * PERIOD);
-    test_en = 1'b1;
-    #(30 * PERIOD);
-    check(sel_bias === 1'b1, "dropped: bias channel not selected at cycle 30");
+    set_part(BIAS_HEALTHY, 1, 0.0, 4, 8);
+    run_case("glitches before the samples", 1'b1);
+
+    // test_en falls in the detector phase and rises again
+    set_part(BIAS_HEALTHY, 1, 0.0);
+    start_test(start);
+    repeat (38) @(negedge clk_pin);
+    check(sel_det === 1'b1, "dropped: detector channel not selected at cycle 38");
     test_en = 1'b0;
     #0.5;
     check_idle("dropped");
+    repeat (3) @(negedge clk_pin);
     check(dut.step === '0, "dropped: step counter not reset");
-    run_case("restart after drop", 1'b1);
+    #1 check_idle("dropped, clock running");
+    start_test(start);
+    finish_test("restart after drop", start, 1'b1);
+    end_test("restart after drop");
+
+    // The tester's clock stops for 30 cycles in the detector's settling time
+    set_part(BIAS_HEALTHY, 1, 0.0);
+    start_test(start);
+    repeat (35) @(negedge clk_pin);
+    clk_run = 1'b0;
+    #(30 * PERIOD);
+    check(sel_det === 1'b1 && pass === 1'b0, "clock stopped: state not held");
+    clk_run = 1'b1;
+    finish_test("clock stopped and restarted", start, 1'b1);
+    end_test("clock stopped and restarted");
+
+    // The clock stops in the bias samples of a part that fails there
+    set_part(BIAS_HEALTHY, 1, 0.0, 6, 0);
+    start_test(start);
+    repeat (29) @(negedge clk_pin);
+    clk_run = 1'b0;
+    #(12 * PERIOD);
+    clk_run = 1'b1;
+    finish_test("clock stopped in the bias samples", start, 1'b0);
+    end_test("clock stopped in the bias samples");
+
+    // Hold after the last sample: the bias channel stays selected for atest, and a
+    // later change at the comparators must not move pass
+    set_part(BIAS_HEALTHY, 1, 0.0);
+    start_test(start);
+    finish_test("hold", start, 1'b1);
+    set_part(0.45, 0, 0.0);
+    repeat (200) begin
+      @(negedge clk_pin);
+      #1;
+      check(sel_bias === 1'b1 && sel_det === 1'b0, "hold: bias channel not held");
+      check(pass === 1'b1, "hold: pass moved");
+      check(pd_core === 1'b0, "hold: core not held awake");
+    end
+    end_test("hold");
 
     pd = 1'b1;
+    set_part(BIAS_HEALTHY, 1, 0.0);
     run_case("pd high during test", 1'b1);
     check(pd_core === 1'b1, "pd high: core not powered down after the test");
     pd = 1'b0;

@@ -1,0 +1,20 @@
+`timescale 1ns / 1ps
+
+// Sequencer stand-in for the reset test: sel_det and pass are never driven, pd_core is correct
+module selftest_seq (
+    input  logic clk,
+    input  logic test_en,
+    input  logic pd,
+    input  logic cmp_lo,
+    input  logic cmp_hi,
+    output logic pd_core,
+    output logic sel_bias,
+    output logic sel_det,
+    output logic pass
+);
+  localparam int DONE = 46;
+  logic [5:0] step = '0;
+
+  assign pd_core = pd & ~test_en;
+  assign sel_bias = 1'b0;
+endmodule
