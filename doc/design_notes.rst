@@ -1974,9 +1974,10 @@ the rising one.
 Sequencer power against the lv budget
 -------------------------------------
 
-The goal ``lv_total_mw`` adds ``comparator_power`` (0.067 mW at tt) and
-``logic_power`` and must stay within 0.1 mW, which leaves the sequencer about
-0.033 mW. The flow gives 0.0949 mW. With the data inputs held still it still
+The goal ``lv_total_mw`` adds ``comparator_power`` (0.063 mW at tt in the last
+recorded run) and ``logic_power`` and must stay within 0.1 mW, which leaves the
+sequencer under 0.04 mW. The flow gives 0.0949 mW, so the goal comes to about
+0.158 mW. With the data inputs held still it still
 gives 0.0918 mW, so nearly all of it is the clock: 13 flops at about 5 uW each
 (``sg13g2_dfrbpq_1`` switches its clock pin twice a cycle) and 27 uW in the tree.
 The flow builds the tree with one clock inverter cloned ahead of each flop,
