@@ -1956,7 +1956,8 @@ the flow's own metrics and fails on a missing or unreadable report. Power is
 taken from the routed database with its parasitics at the typical corner (1.2 V,
 25 C), with the data inputs toggling on 10% of the cycles.
 
-The run recorded here (``make flow`` with ``FLOW_CORES=2``, 1.3 CPU-minutes) gave:
+The run recorded here (``make flow`` with ``FLOW_CORES=2``, 1.3 to 1.5 CPU-minutes
+in three runs, one from a fresh clone with an empty HOME) gave:
 
 ======================  =========  =========  ==========
 figure                  slow       fast       judged
