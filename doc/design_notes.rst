@@ -1992,8 +1992,22 @@ Attempts, each a whole flow run:
    flow's clock tree clones the inverter ahead of each flop again, so only the
    placement changed.
 
-Neither reaches the goal, and none was kept. The flops' clock has to be stopped or
-divided for most of the sequence, for example with a kit clock gate in the
-sequencer that clocks the sampling flops only in their own steps. That changes the
-RTL that the ``selftest`` benches run through d_cosim, so it is left open and the
-goal is listed in the pending file.
+3. A kit clock gate (``sg13g2_lgcp_1``) inside the sequencer. Only a two-bit
+   prescaler and the gate ran at the full rate. In the waits the step counter moved
+   four steps every fourth cycle, and after the last step the gate stayed shut, so
+   every step, select and sample kept its own edge. The logic bench passed unchanged
+   (0 failures, 0 unknown outputs), and the early-sample fault, refitted, still gave
+   212 failures. The flow gave 0.108 mW with 1.854 ns of setup and 0.049 ns of hold
+   slack and no route violations. The gated flops fell to about 2.9 uW each, but the
+   full-rate side grew to seven clock and delay buffers (about 4.5 uW each), the
+   prescaler (6 uW each) and the gate (3 uW), because the tree is balanced between
+   the gate's input and the prescaler. The gate is open in 21 of the 48 cycles up to
+   the read-out (two reset cycles, the coarse steps and the eight sample steps with
+   their neighbours), and the flow's estimate of its enable (duty 0.5) is close to
+   that, so the 13 gated flops alone take about 38 uW, more than the sequencer's
+   share of the budget.
+
+None reaches the goal, and none was kept. A gate on the whole sequencer cannot
+meet the goal while the samples stay on consecutive cycles. Fewer flops on the
+gated clock, a gate of their own for the sample flops, or a tree not balanced
+against the full-rate sinks are left to try.
