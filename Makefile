@@ -71,7 +71,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all venv
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: all test logic signoff
+check: all test signoff
 	@status=0; $(MAKE) rc-study CORNER=tt || status=1; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 

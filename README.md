@@ -263,9 +263,10 @@ machine:
 ```
 
 `make check` is the test command. It netlists the schematics, draws the two
-layouts, compiles and synthesises the sequencer, runs the Python tests and the
-Icarus testbenches, runs `signoff run` whole on every configuration in `signoff/`
-(`despike_lna`, `lna_core` and `lna_bias`), runs the wire resistance study at tt
+layouts, compiles and synthesises the sequencer, runs the Python tests, runs
+`signoff run` whole on every configuration in `signoff/` (`despike_lna`, whose
+`logic` and `flow` benches run the Icarus testbenches and the OpenROAD flow,
+`lna_core` and `lna_bias`), runs the wire resistance study at tt
 (`make rc-study`, see Wire resistance), and prints the open items in
 `signoff/pending`. Only a run whose last line is SIGNOFF PASS is signed off. While
 items stay in `signoff/pending`, the best that run can give is SIGNOFF OPEN. A
