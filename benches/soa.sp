@@ -22,6 +22,12 @@ vpdh pd_high 0 {vdd_lv}
 rpdh pd_high pd 1e12
 vte te_s 0 dc 0
 rte te_s test_en 50
+* the tester's 100 MHz clock: each run holds its rising edge (0.2 ns), where the
+* latch node of the kit clock gate overshoots vdd_lv, and its falling edge (5.2 ns),
+* where the gate's NMOS stack is kicked below ground. It starts low, so that the
+* operating point finds the gate's latch transparent and closed, as it is after any
+* clock cycle with test_en low; started high, the latch holds whichever state the
+* operating point picks.
 vck ck_s 0 pulse(0 {vdd_lv} 0.2n 100p 100p 4.9n 10n)
 rck ck_s clk 50
 
@@ -50,13 +56,15 @@ xdut rf_in rf_out vcc vdd_lv 0 pd test_en clk atest pass despike_lna
 
 .control
 set num_threads=1
-* awake: 20 tone periods after the compressed output has settled
-tran 2p 4.2n 0 2p
+* awake: both clock edges, the falling one 30 tone periods after the compressed
+* output has settled (about 2.1 ns)
+tran 2p 5.6n 0 2p
 write soa_awake.raw
 * power-down from its own operating point, tone still applied
 alter rpdl = 1e12
 alter rpdh = 50
-tran 2p 2n 0 2p
+* the same two clock edges
+tran 2p 5.6n 0 2p
 write soa_pd.raw
 echo soa-listing-begin
 listing e

@@ -140,3 +140,57 @@ def test_worst_mos_terminals_in_either_order(tmp_path, capsys, order):
     assert "  worst lv_mos_v between gate ga and source 0" in lines
     assert "  worst hv_mos_v between drain hv and gate 0" in lines
     assert not any("between" in line and ("vce" in line or "veb" in line) for line in lines)
+
+
+def clock_case(tmp_path, name, clock):
+    # one npn so that the ratings have a device; the supply of the clock is 1.2 V
+    write_raw(tmp_path / name, {"v(clk)": clock, "v(vdd_lv)": np.full_like(TIME, 1.2),
+                                "v(c)": np.full_like(TIME, 1.0), "v(b)": np.full_like(TIME, 0.8)})
+    return str(tmp_path / name)
+
+
+def clock_run(tmp_path, capsys, raws, extra=("--clock", "clk")):
+    (tmp_path / "run.log").write_text(listing(npn("xq", "c", "b", "0")))
+    code = soa.main([str(tmp_path / "run.log"), *raws, *extra])
+    out = capsys.readouterr().out
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+    return code, figures, out
+
+
+def test_clock_edges_known_answer(tmp_path, capsys):
+    # 1.2 V, down to 0.4 V, up to 0.8 V, down to 0 V: two falls and one rise through 0.6 V.
+    # A threshold of half or twice 0.6 V, or swapped edges, gives other counts.
+    levels = np.select([TIME < 0.5e-9, TIME < 1e-9, TIME < 1.5e-9], [1.2, 0.4, 0.8], 0.0)
+    code, figures, _ = clock_run(tmp_path, capsys, [clock_case(tmp_path, "a.raw", levels)])
+    assert code == 0
+    assert figures["clock_falls"] == 2
+    assert figures["clock_rises"] == 1
+
+
+@pytest.mark.parametrize("order", [("awake.raw", "off.raw"), ("off.raw", "awake.raw")])
+def test_clock_edges_fewest_state_in_either_order(tmp_path, capsys, order):
+    # awake: high, low, high, low (two falls, one rise); off: low, high, low, high (one fall, two rises)
+    phase = np.minimum(TIME // 0.5e-9, 3).astype(int) % 2
+    clocks = {"awake.raw": np.where(phase == 0, 1.2, 0.0), "off.raw": np.where(phase == 0, 0.0, 1.2)}
+    raws = [clock_case(tmp_path, name, clocks[name]) for name in order]
+    code, figures, out = clock_run(tmp_path, capsys, raws)
+    assert code == 0
+    assert figures["clock_falls"] == 1
+    assert figures["clock_rises"] == 1
+    lines = out.splitlines()
+    assert "  fewest clock_falls: off.raw" in lines
+    assert "  fewest clock_rises: awake.raw" in lines
+    assert "  off.raw: 1 falling and 2 rising edges of clk" in lines
+
+
+def test_clock_node_missing_fails(tmp_path, capsys):
+    raw = clock_case(tmp_path, "a.raw", np.full_like(TIME, 1.2))
+    code, figures, _ = clock_run(tmp_path, capsys, [raw], ("--clock", "clk_absent"))
+    assert code == 1
+    assert "clock_falls" not in figures
+
+
+def test_clock_edges_not_printed_without_clock(tmp_path, capsys):
+    code, figures, _ = clock_run(tmp_path, capsys, [clock_case(tmp_path, "a.raw", TIME)], ())
+    assert code == 0
+    assert "clock_falls" not in figures and "clock_rises" not in figures

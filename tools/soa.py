@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Worst junction and terminal voltages of every npn13G2 and MOS device in a transient."""
+"""Worst junction and terminal voltages of every npn13G2 and MOS device in a transient, and the clock edges that each transient holds."""
 
 import argparse
 import re
@@ -130,21 +130,45 @@ def worst(log_text, vectors):
     return result
 
 
+def clock_edges(vectors, clock, supply):
+    """(falling, rising): crossings of the clock node through half the supply node's voltage."""
+    length = len(vectors.get("time", []))
+    if length < 2:
+        raise SoaError("the raw file has no time vector")
+    high = voltage(vectors, clock, length) > 0.5 * voltage(vectors, supply, length)
+    falling = int(np.count_nonzero(high[:-1] & ~high[1:]))
+    rising = int(np.count_nonzero(~high[:-1] & high[1:]))
+    return falling, rising
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("log", help="ngspice output holding the expanded listing")
     parser.add_argument("raw", nargs="+", help="raw files of transients with every node saved")
+    parser.add_argument("--clock", help="clock node whose edges each transient must hold")
+    parser.add_argument("--supply", default="vdd_lv", help="supply node of the clock (default vdd_lv)")
     args = parser.parse_args(argv)
+    edges = {}
     try:
         text = Path(args.log).read_text(errors="replace")
         figures = {}
         for raw in args.raw:
-            for figure, found in worst(text, read_raw(raw)).items():
+            vectors = read_raw(raw)
+            for figure, found in worst(text, vectors).items():
                 if figure not in figures or found[0] > figures[figure][0]:
                     figures[figure] = found
+            if args.clock:
+                edges[raw] = clock_edges(vectors, args.clock, args.supply)
     except (OSError, SoaError) as error:
         print(f"soa: {error}", file=sys.stderr)
         return 1
+    for raw, (falling, rising) in edges.items():
+        print(f"  {Path(raw).name}: {falling} falling and {rising} rising edges of {args.clock}")
+    for figure, index in (("clock_falls", 0), ("clock_rises", 1)):
+        if edges:
+            raw = min(edges, key=lambda name: edges[name][index])
+            print(f"{figure} = {edges[raw][index]}")
+            print(f"  fewest {figure}: {Path(raw).name}")
     for figure, (value, device, terminals) in figures.items():
         if device:
             print(f"{figure} = {value:.4f}")
