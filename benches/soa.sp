@@ -45,8 +45,10 @@ xdut rf_in rf_out vcc vdd_lv 0 pd test_en clk atest pass despike_lna
 * reltol 1e-3 (ngspice's default) against the project's 1e-4: half the CPU time.
 * At ss_cold and ff_cold, the corners nearest the ratings, vce moved by 0.1 mV,
 * and lv_mos and vcb_reverse read up to 2.5 and 8 mV higher, which errs on the
-* safe side.
-.option method=gear reltol=1e-3
+* safe side. Trapezoidal: with gear at 1e-3 the awake run at tt stops at the end
+* of the falling clock edge (5.3 ns, timestep too small on Q1); trap at 1e-3 reads
+* every figure there within 0.3 mV of gear at 1e-4, in the time of gear at 1e-3.
+.option method=trap reltol=1e-3
 
 * The awake operating point fails at ss_cold at 1.89 V (gmin and source stepping
 * both give up on Q1) unless every node has a path to ground: 100 GOhm, about
