@@ -91,9 +91,11 @@ self-test tone               -30 dBm at 9.5 GHz
 The absolute maximum input at ``rf_in`` is +2.5 dBm. The output swing saturates
 from -2.5 dBm of drive at tt (-7.5 dBm at ff_cold), and the junction ratings
 below are shown at +2.5 dBm and 1.89 V at every corner. Two of them are not met
-there: an sg13_lv gate in the kit clock gate overshoots to 1.3585 V against
-1.32 V, and the drain of the input's power-down switch M_pd swings to -0.65 V,
-forward-biasing it, which the ``soa`` bench does not check yet.
+there. ``soa_lv_mos`` is not met: at each falling clock edge the NMOS stack
+inside the kit clock gate ``sg13g2_lgcp_1`` sees 1.507 V from drain to source
+at ff_cold, against 1.32 V, awake and in power-down alike, and more than
+1.32 V at every corner. The drain of the input's power-down switch M_pd swings
+to -0.65 V, forward-biasing it, which the ``soa`` bench does not check yet.
 
 Where the figures come from
 ---------------------------
@@ -105,7 +107,11 @@ Unless a row says otherwise, every figure comes from the whole CI run of commit
 schematics with estimated wire loads. "Extracted" in the tables means that
 mix. The typical figure is at tt (1.8 V, 27 C), and the worst is taken over
 tt, ss_cold, ss_hot, ff_cold and ff_hot. The mismatch rows are fixed seeds at tt.
-No figure here comes from the Python model yet.
+No figure here comes from the Python model yet. The ``soa_lv_mos`` row and the
+two clock-edge rows come from ``signoff sim signoff/despike_lna.toml soa
+--corner C --at vdd=1.89`` at each corner at commit 15d81df, with the same mix
+of extracted and schematic blocks, where each run of the bench holds a rising
+and a falling edge of the 100 MHz clock.
 
 Note that npn13G2's model was fitted in forward operation, so every figure of
 the inverse-mode cascode rests on the model's reverse parameters.
@@ -234,16 +240,23 @@ Results
      - met
    * - ``soa_lv_mos``, any sg13_lv MOS
      - ≤ 1.32 V
-     - 1.292
-     - 1.3585 (ff_cold)
-     - extracted, CI 0825ad8
-     - **not met**: the latch node of the kit clock gate overshoots ``vdd_lv``
-       at a clock edge
+     - 1.428
+     - 1.507 (ff_cold)
+     - extracted, ``soa`` at every corner, 15d81df
+     - **not met**: at each falling clock edge, xn7 in the kit clock gate from
+       drain ``net3`` to source ``net5``
    * - ``soa_hv_mos``, any sg13_hv MOS
      - ≤ 3.63 V
      - 1.933
      - 1.938 (ss_cold)
      - extracted, CI 0825ad8
+     - met
+   * - ``soa_clock_falls`` and ``soa_clock_rises``, edges of the 100 MHz clock
+       in each ``soa`` run, awake and in power-down (project rows)
+     - ≥ 1
+     - 1 and 1
+     - 1 and 1 (every corner)
+     - extracted, ``soa`` at every corner, 15d81df
      - met
    * - ``power``, both supplies, awake (tt only)
      - ≤ 21 mW
@@ -526,8 +539,9 @@ Rows and parts not met
 These rows and parts are open, each with its reason in ``signoff/pending`` and
 its attempts in the design notes:
 
-- ``soa_lv_mos``: 1.3585 V at ff_cold against 1.32 V, on the latch node of the
-  kit clock gate ``sg13g2_lgcp_1``.
+- ``soa_lv_mos``: at each falling clock edge the NMOS stack inside the kit clock
+  gate ``sg13g2_lgcp_1`` sees 1.507 V from drain to source at ff_cold, against
+  1.32 V.
 - ``selftest_rejects_gain_loss`` and its mismatch row: a tone 6 dB low still
   passes the self-test at ff_cold and ff_hot and at two of five mismatch seeds.
 - The two five-sigma window rules of the self-test are not met at 85 C, and the

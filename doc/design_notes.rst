@@ -121,7 +121,8 @@ its internal latch (``net1``). It overshoots ``vdd_lv`` = 1.26 V by about 0.1 V 
 the first clock edge of the run couples through the latch, and by 0.09 V at tt.
 Driving the gate straight from the pin, with the tester's 100 ps edge in place of
 the pin buffer's, left it at 1.358 V at ff_cold, so the buffer stays. The row is
-listed as unmet.
+listed as unmet. These figures were read on a rising clock edge alone; the
+falling edge stresses the gate more (section Falling clock edge in the ``soa`` bench).
 
 Cascode over its ratings at full swing
 --------------------------------------
@@ -377,7 +378,7 @@ The detector's followers (Q_rf and Q_ref, collectors on ``vcas``) set the worst
 Q2 sets it at ss_hot. Q2 sets the worst reverse V_EB: 0.67 V in power-down at
 every corner, from the DC levels of ``vcas`` and the tank, and 0.73 V awake at
 ss_hot. ``soa_lv_mos`` still reads 1.359 V at ff_cold and 1.350 V
-at ff_hot on the kit clock gate, as before.
+at ff_hot on the kit clock gate, as before, on a rising clock edge alone.
 
 Noise match with the power-down switch
 --------------------------------------
@@ -802,7 +803,8 @@ deck and reading it with ``tools/soa.py``:
 Both keep a clocked-inverter latch whose storage node is lifted by the clock
 edge, so neither was taken, and ``sg13g2_lgcp_1`` stays. The row remains unmet
 at 1.3585 V (ff_cold). The scan gate's 1.3513 V is the best of the three gates,
-and it is still over 1.32 V.
+and it is still over 1.32 V. All three figures were read on a rising clock edge
+alone, since no run of the bench then reached a falling edge (section Falling clock edge in the ``soa`` bench).
 
 Drawn bias: layout and its first failures
 -----------------------------------------
@@ -1874,7 +1876,9 @@ ss_hot   1.2329   the same
 
 That is the clock gate's own overshoot (1.358 V without any RF nearby, as found
 before), so ``soa_lv_mos`` stays listed with its three recorded attempts on the
-clock gate. Its repair belongs with the self-test work.
+clock gate. Its repair belongs with the self-test work. These runs held a rising
+clock edge alone; with both edges the worst lv MOS is another device of the same
+gate, at every corner (section Falling clock edge in the ``soa`` bench).
 
 CI time with the redrawn blocks
 -------------------------------
@@ -2187,3 +2191,69 @@ None reaches the goal, and none was kept. A gate on the whole sequencer cannot
 meet the goal while the samples stay on consecutive cycles. Fewer flops on the
 gated clock, a gate of their own for the sample flops, or a tree not balanced
 against the full-rate sinks are left to try.
+
+Falling clock edge in the ``soa`` bench
+---------------------------------------
+
+The ``soa`` bench ran 4.2 ns awake and 2 ns in power-down, each from its own
+operating point, with the tester's clock rising at 0.2 ns and first falling at
+5.2 ns. No run reached a falling edge, so every ``soa_lv_mos`` figure above,
+the three attempts on the clock gate among them, was read on the one rising
+edge.
+
+Inside ``sg13g2_lgcp_1`` with ``test_en`` low, the latch holds ``int_GATE`` low,
+so xn7 is off and xp8 holds ``net3`` at ``vdd_lv``. While the clock is high, xn8
+ties ``net5``, between xn7 and xn8, to ground. When the clock falls, xn8 turns
+off and its gate overlap pulls the floating ``net5`` below ground, and xn7 then
+holds ``vdd_lv`` plus that kick from drain to source. This happens at every
+cycle of the 100 MHz clock, awake and in power-down.
+
+Both runs are now 5.6 ns long and hold the rising edge at 0.2 ns and the falling
+edge at 5.2 ns. ``tools/soa.py`` counts the edges at ``clk`` in each run, and
+the project rows ``soa_clock_falls`` and ``soa_clock_rises`` hold each count at
+one or more. Two failures on the way:
+
+1. A clock that starts high and falls at 0.2 ns. The operating point then
+   found the gate's latch open although ``test_en`` is low, the comparators
+   were clocked, and xmnp2 in ``lna_cmp`` read 1.83 V at ff_cold, a state that
+   a gate closed for a whole cycle never reaches. The clock starts low again,
+   where the latch is transparent at the operating point.
+2. Gear integration at ``reltol`` 1e-3 stopped the awake run at tt at 5.3 ns,
+   the end of the falling edge, with "timestep too small" on Q1. Trapezoidal
+   integration at 1e-3 passes it. At tt it reads every figure within 0.3 mV of
+   gear at the project's 1e-4 (``lv_mos_v`` 1.4280 against 1.4278 V,
+   ``vce_v`` 1.4783 against 1.4786 V) in the time of gear at 1e-3, where gear
+   at 1e-4 took 1.8 times as long. At the other four corners, trap and gear at
+   1e-3 agree within 1 mV on ``lv_mos_v`` and within 4.2 mV on the other
+   figures (``vcb_reverse_v`` at ff_cold). Gear at 3e-4, gear with a 1.5 ps
+   step, with ``chgtol`` 1e-16 or with ``gmin`` 1e-11 also passed the edge at tt,
+   each more slowly than trap; ``abstol`` 1e-10 did not.
+
+``signoff sim signoff/despike_lna.toml soa --corner C --at vdd=1.89`` at each
+corner at commit 15d81df, ``lna_core`` and ``lna_bias`` extracted (capacitance
+only), the kit cells from the kit's own netlists:
+
+======= ======== ====================================================== ============
+corner  lv_mos_v worst device and terminals                             ``net5`` min
+======= ======== ====================================================== ============
+ff_cold 1.5072   xn7 of the clock gate, drain ``net3``, source ``net5`` -0.248 V
+ff_hot  1.4616   the same                                               -0.203 V
+tt      1.4280   the same                                               -0.229 V
+ss_cold 1.3817   the same                                               -0.242 V
+ss_hot  1.3509   the same                                               -0.211 V
+======= ======== ====================================================== ============
+
+The awake and power-down runs agree on xn7 to 0.1 mV at every corner, and the
+peak comes 0.11 to 0.2 ns after the middle of the falling edge. The latch node
+``net1``, the worst device of the earlier runs, reaches 1.372 V at ff_cold in
+the same runs. ``net5`` below ground also forward-biases the junction that xn7
+and xn8 share with the substrate by up to 0.25 V, inside the 0.4 V that the
+``mos_forward_junction`` item names. The other ``soa`` figures at 1.89 V:
+``vce_v`` at most 1.5547 V (ss_cold), ``veb_reverse_v`` 0.6829 V (ff_hot),
+``vcb_reverse_v`` 1.5682 V (ss_cold) and ``hv_mos_v`` 1.9392 V (ss_cold), each
+within its rating.
+
+``soa_lv_mos`` stays listed at 1.5072 V. No change to the circuit was tried
+here. Each run simulates 11.2 ns in place of 6.2 ns, and the five corners took
+2.6 to 3.2 minutes each (``real`` of ``signoff sim``, five at a time on eight
+cores).

@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who saw only the requireme
 and the plan. They worked concrete cases through it by hand and reported the faults
 they could show. A second reading of the plan and the specification added cases C1
 to C4. The first whole circuit was read again (D1 to D11), then the first drawn
-core and bias (E1 to E9) and the plan as revised after them (F1 to F5). This table keeps each failing case, the fix, the test or run that covers it,
+core and bias (E1 to E9), the plan as revised after them (F1 to F5) and the
+``soa`` bench's clock (G1). This table keeps each failing case, the fix, the test or run that covers it,
 and where it stands now. Every status comes from the schematic, in the whole
 ``signoff run`` of this revision unless it names another run. A case that is open
 is also listed in ``signoff/pending``.
@@ -323,14 +324,14 @@ from the schematic unless it says extracted, and names its run.
      - high
      - R_b and its shunt MIM moved into the core, so the line between the blocks
        carries DC only; lv wires kept away from RF nets; the clock gate's own
-       overshoot is repaired separately.
+       stress at its clock edges is repaired separately.
      - ``soa`` prints the device and terminals of the worst lv MOS; row
        ``soa_lv_mos``
      - R_b moved, and the bias carries DC only with its lv trunks more than
-       30 um from ``ref`` and ``vcas``. In the whole CI run of ed96cd7 the worst
-       lv MOS is in the clock gate at every corner, 1.3585 V at ff_cold on its
-       latch node, no longer the ``pd_lv_b`` inverter (1.418 V before). The row
-       stays listed for the clock gate's own overshoot.
+       30 um from ``ref`` and ``vcas``. The worst lv MOS is no longer the
+       ``pd_lv_b`` inverter but xn7 of the kit clock gate at every corner,
+       1.5072 V at ff_cold at the falling clock edge (``soa`` at 15d81df, G1).
+       The row stays listed.
    * - E4
      - The strike bench strikes at one instant of the tone and understates the
        worst disturbance about threefold; ``make strike-compare`` no longer
@@ -441,3 +442,11 @@ from the schematic unless it says extracted, and names its run.
        whole CI run of ed96cd7 the core current is 4.924 mA at tt, start-up at
        most 101.9 ns (ss_cold), S11 at most -12.83 dB (ff_cold) and NF at most
        3.44 dB (ss_hot).
+   * - G1
+     - ``soa`` runs never reached a falling clock edge, which stresses xn7 in the
+       kit clock gate.
+     - high
+     - Each run holds both clock edges.
+     - Rows ``soa_clock_falls`` and ``soa_clock_rises``
+     - Met at every corner at 15d81df; ``soa_lv_mos`` reads 1.5072 V (ff_cold),
+       listed.

@@ -99,7 +99,7 @@ column gives the spread over the fixed mismatch seeds at tt. The `soa` rows are 
 | soa_veb_reverse | ≤ 1.0 V | 0.6744 | 0.7309 (ss_hot) | 0.6783 | 0.6829 (ff_hot) |  |
 | soa_vce | ≤ 1.6 V | 1.447 | 1.553 (ss_cold) | 1.476 | 1.555 (ss_cold) |  |
 | soa_vcb_reverse | ≤ 3.8 V | 1.38 | 1.535 (ss_cold) | 1.395 | 1.57 (ss_cold) |  |
-| soa_lv_mos | ≤ 1.32 V | 1.292 | 1.359 (ff_cold) | 1.292 | 1.359 (ff_cold) |  |
+| soa_lv_mos | ≤ 1.32 V |  |  | 1.428 | 1.507 (ff_cold) |  |
 | soa_hv_mos | ≤ 3.63 V | 1.935 | 1.939 (ss_cold) | 1.933 | 1.938 (ss_cold) |  |
 | power | ≤ 21 mW | 10.44 |  | 10.3 |  |  |
 | core_current | ≥ 4.5 and ≤ 5.5 mA | 5.006 |  | 4.924 |  |  |
@@ -116,20 +116,29 @@ column gives the spread over the fixed mismatch seeds at tt. The `soa` rows are 
 | selftest_rejects_gain_loss (project row) | ≥ 1 | 0 | 0 (4 of 5 corners) | 1 | 0 (2 of 5 corners) |  |
 | selftest_rejects_gain_loss_mismatch (project row) | ≥ 1 | 0 to 0 (5 seeds) |  |  |  | 0 to 1 (5 seeds) |
 | bias_loop_gain (project row) | ≤ -6 dB | -9.518 | -9.48 (ss_cold) | -9.459 | -9.405 (ff_cold) |  |
+| soa_clock_falls (project row) | ≥ 1 |  |  | 1 | 1 (every corner) |  |
+| soa_clock_rises (project row) | ≥ 1 |  |  | 1 | 1 (every corner) |  |
 
 The seeds columns give the mismatch samples at tt. The rows of the model, the
 logic bench, the reset test and the flow have no bench yet.
+
+The `soa_lv_mos` row and the two clock-edge rows come from `signoff sim
+signoff/despike_lna.toml soa --corner C --at vdd=1.89` at each of the five
+corners at commit 15d81df, with `lna_core` and `lna_bias` extracted; each run of
+the bench holds a rising and a falling edge of the 100 MHz clock. The schematic
+run of 4b56edb held a rising clock edge alone, so its columns give no figure for
+this row.
 
 Extraction costs about 1.8 dB of S21 and 0.45 dB of NF at ss_hot against the
 schematic column, which predates the retuned coils. The thinnest RF margins are
 S11, 4.8 dB inside its limit at ff_cold, and NF, 1.06 dB at ss_hot.
 
 Three rows are missed and listed in `signoff/pending`:
-- `soa_lv_mos` reaches 1.359 V at ff_cold on the latch node inside the kit clock
-  gate, which overshoots `vdd_lv` at a clock edge. Before R_b moved into the core
-  the worst lv device was the `pd_lv_b` inverter at 1.418 V, lifted by RF from
-  the bias line. Two other gates and a bypassed pin buffer were tried and are
-  recorded in the design notes.
+- `soa_lv_mos` is not met: at each falling clock edge the NMOS stack inside the
+  kit clock gate `sg13g2_lgcp_1` sees 1.507 V from drain to source (xn7, `net3`
+  to `net5`) at ff_cold, against 1.32 V, awake and in power-down alike, and
+  over 1.32 V at every corner (1.351 V at ss_hot). The three recorded attempts
+  on the gate were read on a rising clock edge alone.
 - `selftest_rejects_gain_loss` and its mismatch row: a tone 6 dB low is rejected
   at tt, ss_cold and ss_hot and at three of the five mismatch samples, but passes at ff_cold
   (by 6.1 mV), ff_hot (4.9 mV) and at mismatch samples 4 and 5. A lift on the lower window
