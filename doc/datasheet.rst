@@ -552,6 +552,9 @@ its attempts in the design notes:
   a slope of 3.
 - The ``soa`` bench does not check forward-biased MOS junctions, and M_pd's drain
   reaches -0.65 V at +2.5 dBm.
+- The ``soa`` bench runs with ``test_en`` low alone. With the comparators clocked
+  (``test_en`` high, +2.5 dBm, ff_cold) an sg13_lv PMOS of ``lna_cmp`` read
+  1.92 V, against 1.32 V, in a copy of its deck.
 - S22 has no row yet, and reaches -5.4 dB at ff_cold.
 - Q1's emitter path (about 0.34 ohm against 0.3) and the ``osh`` wiring (3.7 ohm
   against 1) miss their layout budgets.

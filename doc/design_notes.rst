@@ -2253,6 +2253,14 @@ and xn8 share with the substrate by up to 0.25 V, inside the 0.4 V that the
 ``vcb_reverse_v`` 1.5682 V (ss_cold) and ``hv_mos_v`` 1.9392 V (ss_cold), each
 within its rating.
 
+The bench still runs with ``test_en`` low alone. A copy of its ff_cold deck with
+``test_en`` high, where the gate passes the clock and both comparators are
+clocked (+2.5 dBm, 15.6 ns awake, two edges of each kind), read ``lv_mos_v``
+1.9204 V on xm2 of the ``cmp_lo`` comparator, from drain ``pb`` to bulk
+``vdd_lv``, against 1.32 V, while ``net5`` of the clock gate stayed above
+-0.06 V. The self-test state at 1.89 V, with its -30 dBm tone, is not yet a run
+of the bench; it is listed in ``signoff/pending`` (``soa_selftest_state``).
+
 ``soa_lv_mos`` stays listed at 1.5072 V. No change to the circuit was tried
 here. Each run simulates 11.2 ns in place of 6.2 ns, and the five corners took
 2.6 to 3.2 minutes each (``real`` of ``signoff sim``, five at a time on eight
