@@ -125,9 +125,10 @@ logic bench, the reset test and the flow have no bench yet.
 The `soa_lv_mos` row and the two clock-edge rows come from `signoff sim
 signoff/despike_lna.toml soa --corner C --at vdd=1.89` at each of the five
 corners at commit 15d81df, with `lna_core` and `lna_bias` extracted; each run of
-the bench holds a rising and a falling edge of the 100 MHz clock. The schematic
-run of 4b56edb held a rising clock edge alone, so its columns give no figure for
-this row.
+the bench holds a rising and a falling edge of the 100 MHz clock. The whole CI
+run of 23e15cf gave the same five `soa_lv_mos` figures (1.3509 to 1.5072 V). The
+schematic run of 4b56edb held a rising clock edge alone, so its columns give no
+figure for this row.
 
 Extraction costs about 1.8 dB of S21 and 0.45 dB of NF at ss_hot against the
 schematic column, which predates the retuned coils. The thinnest RF margins are
@@ -300,41 +301,41 @@ or here:
 
 ## CPU time
 
-The whole CI run of commit ed96cd7 (`.ci/run` in a fresh clone with an empty HOME,
-eight cores) took 33 minutes and 151 CPU-minutes in all (8988 s user and 76 s
+The whole CI run of commit 23e15cf (`.ci/run` in a fresh clone with an empty HOME,
+eight cores) took 30 minutes and 141 CPU-minutes in all (8346 s user and 90 s
 system time of `.ci/run`), over the 110 CPU-minute budget, and `ci_cpu_time` is
-listed in `signoff/pending`. Two later whole CI runs of the same circuits, of
-34ef34e and 0825ad8, took 159 and 132 CPU-minutes. The table gives each bench's runs in that CI run, as
-the time from writing a run's deck to its last log line for `signoff run
-signoff/despike_lna.toml`, and as the study's own timing for `make rc-study`.
-Every run is one ngspice thread, and at most eight ran at a time on the eight
-cores. The runs add up to 146 of the 151 CPU-minutes, and the two drawn blocks'
-own configurations took under a minute together.
+listed in `signoff/pending`. The table gives each bench's runs in that CI run, as
+the time from writing a run's deck (or a command's header) to its last log line
+for `signoff run signoff/despike_lna.toml`, and as the study's own timing for
+`make rc-study`. Every ngspice run is one thread, and at most eight ran at a time
+on the eight cores. The runs add up to 136.5 of the 141 CPU-minutes; the rest is
+the build, the Python tests and the two drawn blocks' own configurations.
 
 | bench | runs | minutes per run | longest run | minutes in all |
 |---|---|---|---|---|
-| sp | 5 | 0.05 | 0.06 | 0.2 |
-| noise | 5 | 0.02 | 0.03 | 0.1 |
-| iip3 | 1 | 0.55 | 0.55 | 0.5 |
-| strike | 5 | 0.64 | 0.71 | 3.2 |
-| startup | 5 | 0.25 | 0.33 | 1.2 |
-| biasloop | 5 | 0.04 | 0.11 | 0.2 |
-| atest | 35 | 0.04 | 0.06 | 1.6 |
-| soa | 5 | 2.26 | 2.55 | 11.3 |
-| power | 1 | 3.06 | 3.06 | 3.1 |
-| pdcurrent | 1 | 2.25 | 2.25 | 2.2 |
-| selftest | 10 | 4.59 | 5.01 | 45.9 |
-| selftest_faults | 10 | 5.97 | 6.60 | 59.7 |
-| planted circuit fault (selftest at tt) | 1 | 4.53 | 4.53 | 4.5 |
-| `make rc-study` at tt (sp, startup, power, atest, twice each) | 8 | 1.59 | 6.47 | 12.7 |
+| sp | 5 | 0.04 | 0.05 | 0.2 |
+| noise | 5 | 0.02 | 0.02 | 0.1 |
+| iip3 | 1 | 0.52 | 0.52 | 0.5 |
+| strike | 5 | 0.71 | 0.86 | 3.6 |
+| startup | 5 | 0.30 | 0.32 | 1.5 |
+| biasloop | 5 | 0.05 | 0.12 | 0.3 |
+| atest | 35 | 0.05 | 0.06 | 1.6 |
+| soa | 5 | 3.07 | 3.44 | 15.4 |
+| power | 1 | 2.74 | 2.74 | 2.7 |
+| pdcurrent | 1 | 2.13 | 2.13 | 2.1 |
+| selftest | 10 | 3.99 | 4.32 | 39.9 |
+| selftest_faults | 10 | 5.21 | 5.61 | 52.1 |
+| model (command) | 5 | 0.05 | 0.07 | 0.3 |
+| logic (command) | 1 | 0.02 | 0.02 | 0.0 |
+| flow (command) | 1 | 1.06 | 1.06 | 1.1 |
+| planted faults (detector coupling: selftest at tt; early sample: logic; vcas decoupling: layout and model) | 3 | 1.33 | 3.67 | 4.0 |
+| `make rc-study` at tt (sp, startup, power, atest, twice each) | 8 | 1.38 | 5.47 | 11.1 |
 
-The self-test benches still dominate. Most of the rise from the 88 CPU-minutes of
-the run of b98fcf3 is this machine's speed, not the design: the self-test at tt of
-the commit before the redraw took 4.4 CPU-minutes run alone here, against 2.81 a
-run on average in that CI run. Run side by side with it, the redrawn blocks took
-13% longer, and the RC study adds 12.7 CPU-minutes. From the CPU time, a 2-core
-machine would need about 80 minutes, inside CI's 120. The design notes (CI time
-with the redrawn blocks) give the comparison.
+The self-test benches still dominate, with 92 of the 141 CPU-minutes. The `soa`
+bench takes 15.4, 4.1 more than in the CI run of ed96cd7, because each of its
+runs now simulates 5.6 ns so as to hold both clock edges. From the CPU time, a
+2-core machine would need about 75 minutes, inside CI's 120. The design notes (CI
+time with the redrawn blocks) compare the earlier runs.
 
 ## Documents
 
