@@ -32,12 +32,16 @@ def mos(name, kind, d, g, s, b):
     return f"n.{name}.n{kind} {d} {g} {s} {b} {name}:sg13g2_{kind}_psp w=1e-06 l=1.3e-07"
 
 
+def printed_figures(out):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+
+
 def run(tmp_path, text, vectors, capsys):
     (tmp_path / "run.log").write_text(text)
     write_raw(tmp_path / "soa.raw", vectors)
     code = soa.main([str(tmp_path / "run.log"), str(tmp_path / "soa.raw")])
     out = capsys.readouterr().out
-    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+    figures = printed_figures(out)
     return code, figures, out
 
 
@@ -153,7 +157,7 @@ def clock_run(tmp_path, capsys, raws, extra=("--clock", "clk")):
     (tmp_path / "run.log").write_text(listing(npn("xq", "c", "b", "0")))
     code = soa.main([str(tmp_path / "run.log"), *raws, *extra])
     out = capsys.readouterr().out
-    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+    figures = printed_figures(out)
     return code, figures, out
 
 

@@ -91,6 +91,14 @@ def read_raw(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
+def points(vectors):
+    """Number of time points of a transient's vectors; fewer than two is no transient."""
+    length = len(vectors.get("time", []))
+    if length < 2:
+        raise SoaError("the raw file has no time vector")
+    return length
+
+
 def voltage(vectors, node, length):
     node = node.lower()
     if node in GROUND:
@@ -107,9 +115,7 @@ def worst(log_text, vectors):
 
     For a MOS, terminals names the two terminals and their nodes across which the value was seen.
     """
-    length = len(vectors.get("time", []))
-    if length < 2:
-        raise SoaError("the raw file has no time vector")
+    length = points(vectors)
     result = {name: (-np.inf, "", "") for name in ("veb_reverse_v", "vce_v", "vcb_reverse_v", "lv_mos_v", "hv_mos_v")}
 
     def keep(figure, value, device, terminals=""):
@@ -132,9 +138,7 @@ def worst(log_text, vectors):
 
 def clock_edges(vectors, clock, supply):
     """(falling, rising): crossings of the clock node through half the supply node's voltage."""
-    length = len(vectors.get("time", []))
-    if length < 2:
-        raise SoaError("the raw file has no time vector")
+    length = points(vectors)
     high = voltage(vectors, clock, length) > 0.5 * voltage(vectors, supply, length)
     falling = int(np.count_nonzero(high[:-1] & ~high[1:]))
     rising = int(np.count_nonzero(~high[:-1] & high[1:]))
@@ -164,8 +168,8 @@ def main(argv=None):
         return 1
     for raw, (falling, rising) in edges.items():
         print(f"  {Path(raw).name}: {falling} falling and {rising} rising edges of {args.clock}")
-    for figure, index in (("clock_falls", 0), ("clock_rises", 1)):
-        if edges:
+    if edges:
+        for figure, index in (("clock_falls", 0), ("clock_rises", 1)):
             raw = min(edges, key=lambda name: edges[name][index])
             print(f"{figure} = {edges[raw][index]}")
             print(f"  fewest {figure}: {Path(raw).name}")
