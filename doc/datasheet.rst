@@ -554,7 +554,8 @@ its attempts in the design notes:
   reaches -0.65 V at +2.5 dBm.
 - The ``soa`` bench runs with ``test_en`` low alone. With the comparators clocked
   (``test_en`` high, +2.5 dBm, ff_cold) an sg13_lv PMOS of ``lna_cmp`` read
-  1.92 V, against 1.32 V, in a copy of its deck.
+  1.92 V, against 1.32 V, in a copy of its deck at 15d81df (core and bias
+  extracted, ``lna_cmp`` from its schematic).
 - S22 has no row yet, and reaches -5.4 dB at ff_cold.
 - Q1's emitter path (about 0.34 ohm against 0.3) and the ``osh`` wiring (3.7 ohm
   against 1) miss their layout budgets.
