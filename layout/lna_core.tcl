@@ -72,21 +72,30 @@ proc mim {key name x y {turn ""}} {
     return [list [expr {$x1 + 0.6}] [expr {$y1 + 0.6}] [expr {$x2 - 0.6}] [expr {$y2 - 0.6}]]
 }
 
-# metal1 grown from a bar by the given extent, cut to metal2 over the growth
-proc strap {box side extent} {
+# metal1 grown from a bar by the given extent, cut to metal2 over the growth;
+# its metal2 starts the given back (um, default 0) from the bar's own edge
+proc strap {box side extent {back 0}} {
     lassign $box x1 y1 x2 y2
     if {$side > 0} {
         set y3 [expr {$y1 + $extent}]
         rect metal1 $x1 $y1 $x2 $y3
-        rect metal2 $x1 $y1 $x2 $y3
+        rect metal2 $x1 [expr {$y1 + $back}] $x2 $y3
         rect via1 [expr {$x1 + 0.065}] [expr {$y1 + 0.07}] [expr {$x2 - 0.065}] [expr {$y3 - 0.07}]
     } else {
         set y3 [expr {$y2 - $extent}]
         rect metal1 $x1 $y3 $x2 $y2
-        rect metal2 $x1 $y3 $x2 $y2
+        rect metal2 $x1 $y3 $x2 [expr {$y2 - $back}]
         rect via1 [expr {$x1 + 0.065}] [expr {$y3 + 0.07}] [expr {$x2 - 0.065}] [expr {$y2 - 0.07}]
     }
 }
+
+# The edge of Q1's, Q2's and Q2b's base bars lies 0.235 um from the
+# emitter's metal2, both wider than 0.39 um along 18.5 um, so their base
+# straps' metal2 stops 0.03 um short of that edge: 0.265 um clear, where M2.e
+# asks 0.24 um. Via1 keeps 0.04 um of metal2 there and 0.065 um at its ends
+# (V1.c1: 0.05 um on two opposite sides). The clamps' bases share one metal2
+# piece with their emitters.
+set base_back 0.03
 
 set top 108.0
 
@@ -136,7 +145,7 @@ port_label emit metal3 [expr {$ex1 + 8.3}] $ey1
 
 # bias strip and stack
 set base [bar base $ex1 $ey1 -1]
-strap $base 1 1.08
+strap $base 1 1.08 $base_back
 set y_base [expr {$ey1 + 1.05}]
 rect metal2 44.5 $y_base [lindex $base 2] [expr {$y_base + 3.95}]
 slab 2 6 44.5 $y_base 50.5 [expr {$y_base + 3.95}]
@@ -158,7 +167,7 @@ port_label tank metal3 [expr {$ex1 + 8.3}] $ey2
 
 # vcas strip and stack
 foreach x [list $ex1 $x_q2b] {
-    strap [bar base $x $ey2 1] -1 1.08
+    strap [bar base $x $ey2 1] -1 1.08 $base_back
 }
 set y_vcas [expr {$ey2 - 1.05}]
 rect metal2 57.2 [expr {$y_vcas - 3.95}] [lindex [bar base $x_q2b $ey2 1] 2] $y_vcas
