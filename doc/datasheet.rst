@@ -339,9 +339,9 @@ Results
      - **not met**
    * - ``core_s21``, ``lna_core`` alone
      - ≥ 9 dB
-     - 14.57
-     - 13.03 (ss_hot)
-     - extracted, ``signoff/lna_core.toml`` in CI 0825ad8
+     - 14.58
+     - 13.06 (ss_hot)
+     - extracted, ``signoff run signoff/lna_core.toml`` at 5c46028
      - met, DRC clean, LVS match
    * - ``bias_startup``, ``lna_bias`` alone
      - ≤ 200 ns
@@ -448,8 +448,8 @@ the inverse mode buys, ``make strike-compare`` builds a forward-mode copy of the
 core, the same drawn core with Q2 and Q2b turned round (collector on the tank,
 emitter on ``mid``), extracted in the same way, and strikes it at the tank,
 where its collector-substrate junction then sits. The copy passes DRC and LVS
-with the same area (``signoff run signoff/lna_core.toml`` on the copy), and its
-``core_s21`` reads 14.39 dB at tt and 13.14 dB at ss_hot.
+with the same area (``signoff run signoff/lna_core.toml`` on the copy at
+5c46028), and its ``core_s21`` reads 14.40 dB at tt and 13.15 dB at ss_hot.
 
 .. list-table::
    :header-rows: 1

@@ -149,11 +149,11 @@ Three rows are missed and listed in `signoff/pending`:
 
 | drawn block | area | wiring capacitance | DRC | LVS | its row, extracted |
 |---|---|---|---|---|---|
-| `lna_core` | 20,736 µm² | 448 fF | clean | match | `core_s21` 13.03 dB at its worst corner (ss_hot), at least 9 |
+| `lna_core` | 20,736 µm² | 447 fF | clean | match | `core_s21` 13.06 dB at its worst corner (ss_hot), at least 9 |
 | `lna_bias` | 16,630 µm² | 722 fF | clean | match | `bias_startup` 102.5 ns at its worst corner (ss_cold), at most 200 |
 
 These come from `signoff run signoff/lna_core.toml` and `signoff run
-signoff/lna_bias.toml` in the same CI run. The layout pictures are
+signoff/lna_bias.toml` at commit 5c46028. The layout pictures are
 `doc/lna_core_layout.png` and `doc/lna_bias_layout.png`, with the devices named and
 a scale bar.
 
