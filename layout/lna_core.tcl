@@ -93,8 +93,8 @@ proc strap {box side extent {back 0}} {
 # emitter's metal2, both wider than 0.39 um along 18.5 um, so their base
 # straps' metal2 stops 0.03 um short of that edge: 0.265 um clear, where M2.e
 # asks 0.24 um. Via1 keeps 0.04 um of metal2 there and 0.065 um at its ends
-# (V1.c1: 0.05 um on two opposite sides). The clamps' bases share one metal2
-# piece with their emitters.
+# (V1.c1: 0.05 um on two opposite sides). The bias and vcas strips keep the
+# same set-back. The clamps' bases share one metal2 piece with their emitters.
 set base_back 0.03
 
 set top 108.0
@@ -146,7 +146,7 @@ port_label emit metal3 [expr {$ex1 + 8.3}] $ey1
 # bias strip and stack
 set base [bar base $ex1 $ey1 -1]
 strap $base 1 1.08 $base_back
-set y_base [expr {$ey1 + 1.05}]
+set y_base [expr {[lindex $base 1] + $base_back}]
 rect metal2 44.5 $y_base [lindex $base 2] [expr {$y_base + 3.95}]
 slab 2 6 44.5 $y_base 50.5 [expr {$y_base + 3.95}]
 
@@ -169,7 +169,7 @@ port_label tank metal3 [expr {$ex1 + 8.3}] $ey2
 foreach x [list $ex1 $x_q2b] {
     strap [bar base $x $ey2 1] -1 1.08 $base_back
 }
-set y_vcas [expr {$ey2 - 1.05}]
+set y_vcas [expr {[lindex [bar base $ex1 $ey2 1] 3] - $base_back}]
 rect metal2 57.2 [expr {$y_vcas - 3.95}] [lindex [bar base $x_q2b $ey2 1] 2] $y_vcas
 slab 2 6 57.2 [expr {$y_vcas - 3.95}] 61.6 $y_vcas
 
