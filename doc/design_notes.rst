@@ -1817,6 +1817,14 @@ figure                     tt, c    tt, rc   change        ss_hot, c  ss_hot, rc
 The tt columns come from the whole CI run of ed96cd7. At ss_hot the tracking
 error with resistance, 7.96%, is still inside the 10% of ``atest_tracking``.
 
+The core as drawn now, with the base straps of Q1, Q2 and Q2b 0.03 um back
+from their bars (commit 5c46028), gives at tt in the whole CI run of ea2e4ca:
+``sp.s21_db`` 14.603 dB with capacitance only and 14.204 dB with resistance
+(-0.399 dB), ``sp.core_ma`` 4.9247 and 4.8987 mA (-0.53%), ``power.core_ma``
+4.924 and 4.898 mA, ``atest.track_error_pct`` 0.00083 and 1.9197 (+1.92
+points). ss_hot was not run again for this layout. The base straps carry
+base current only and are in no row of the core's electromigration table.
+
 The per-net table of the redrawn core, from the same extraction (the largest
 entries, in ohm; the nets that carry the core current are all listed):
 
